@@ -1,0 +1,40 @@
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build signoff test check pictures pending clean
+
+all: signoff
+
+$(PYTHON): pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet --editable ".[test]"
+	touch $(PYTHON)
+
+build: $(PYTHON)
+	$(PYTHON) -m pismo build --out build
+
+# SIGN-OFF
+# Each configuration runs whole. OPEN exits 0, and its open rows are printed from signoff/pending.
+
+signoff: build
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+check: test signoff
+
+pictures: build
+	$(PYTHON) -m pismo.picture --all build/gds docs/cells
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+import argparse
+import sys
+from pathlib import Path
+
+from .catalog import CELLS
+
+
+def build(arguments):
+    names = arguments.cells or list(CELLS)
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        sys.exit(f"pismo: unknown cell {', '.join(unknown)}; the catalogue holds {', '.join(CELLS)}")
+    out = Path(arguments.out)
+    for name in names:
+        cell = CELLS[name]()
+        cell.write_gds(out / "gds" / f"{name}.gds")
+        cell.write_spice(out / "spice" / f"{name}.spice")
+        print(f"{name}: {len(cell.pins)} pins, {cell.subcircuit.count('npn13G2')} npn13G2")
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="pismo")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("build", help="write each cell's GDS and subcircuit")
+    command.add_argument("cells", nargs="*")
+    command.add_argument("--out", default="build")
+    command.set_defaults(run=build)
+    arguments = parser.parse_args()
+    arguments.run(arguments)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,70 @@
+import klayout.db as db
+
+from . import kit
+from .cell import Cell, Pin
+from .draw import Drawing
+from .npn import SUBSTRATE, Array
+from .ring import bounds, draw_ring
+from .errors import ParameterError
+
+WELL = "WELL"
+
+
+def build(name, rows, devices, ports, rings, title, dummies=True):
+    if not rings or rings[0] != "p" or any(kind not in ("p", "n") for kind in rings) or len(set(rings)) != len(rings):
+        raise ParameterError("rings", f"must start with the substrate ring 'p' and may add an n-well ring 'n', got {rings!r}")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    drawing = Drawing(layout, top)
+    array = Array(drawing, rows, devices, dummies).draw()
+
+    around = array.bbox()
+    pins = []
+    drawn = []
+    for kind in rings:
+        ring = draw_ring(drawing, kind, around)
+        drawn.append(ring)
+        around = bounds(ring)
+    substrate_ring = drawn[0]
+
+    # SUBSTRATE TRACKS TO RING
+    x_ring = substrate_ring.centre_line.left
+    for metal, left, bottom, right, top_y in array.substrate_tracks():
+        drawing.box(metal, x_ring - 0.25, bottom, left, top_y)
+        drawing.via(0, x_ring, (bottom + top_y) / 2)
+
+    # PINS
+    for port in ports:
+        if port == SUBSTRATE:
+            pins.append(ring_pin(drawing, substrate_ring, SUBSTRATE))
+        elif port == WELL:
+            pins.append(ring_pin(drawing, drawn[1], WELL))
+        else:
+            metal, box = array.pin_box(port)
+            drawing.label(metal, port, box)
+            pins.append(Pin(port, metal, box))
+
+    outline = around
+    drawing.box(kit.BOUNDARY, outline.left, outline.bottom, outline.right, outline.top)
+
+    lines = [f"* {name}, written by pismo from the generator's parameters, not from the layout",
+             f".subckt {name} {' '.join(ports)}"]
+    counters = {}
+    for letter, collector, base, emitter in array.units:
+        key = "dummy" if collector == SUBSTRATE else letter
+        counters[key] = counters.get(key, 0) + 1
+        instance = f"XDUMMY{counters[key]}" if key == "dummy" else f"X{title[letter]}_{counters[key]}"
+        lines.append(f"{instance} {collector} {base} {emitter} {SUBSTRATE} npn13G2 Nx=1")
+    lines.append(f".ends {name}")
+    subcircuit = "\n".join(lines) + "\n"
+    return Cell(name, layout, top, pins, subcircuit, {"rows": array.rows, "rings": list(rings)})
+
+
+def ring_pin(drawing, ring, name):
+    line = ring.centre_line
+    half = ring.width / 2
+    x = (line.left + line.right) / 2
+    box = db.DBox(x - half, line.bottom - half, x + half, line.bottom + half)
+    drawing.label(kit.METAL1, name, box)
+    return Pin(name, kit.METAL1, box)

@@ -1,0 +1,75 @@
+import klayout.db as db
+
+from . import kit
+from .errors import ParameterError, length
+
+ACTIV_WIDTH = 0.6
+IMPLANT_OVERLAP = 0.1
+WELL_ENCLOSURE = 0.5
+
+
+class Ring:
+    def __init__(self, kind, inner, width):
+        self.kind = kind
+        self.inner = inner
+        self.width = width
+
+    @property
+    def outer(self):
+        return self.inner.enlarged(self.width, self.width)
+
+    @property
+    def centre_line(self):
+        half = self.width / 2
+        return self.inner.enlarged(half, half)
+
+    def sides(self):
+        inner, outer = self.inner, self.outer
+        return [
+            db.DBox(outer.left, inner.top, outer.right, outer.top),
+            db.DBox(outer.left, outer.bottom, outer.right, inner.bottom),
+            db.DBox(outer.left, inner.bottom, inner.left, inner.top),
+            db.DBox(inner.right, inner.bottom, outer.right, inner.top),
+        ]
+
+
+def draw_ring(drawing, kind, around, spacing=0.5, width=ACTIV_WIDTH):
+    if kind not in ("p", "n"):
+        raise ParameterError("kind", f"a guard ring is 'p' (substrate) or 'n' (n-well), not {kind!r}")
+    spacing = length("spacing", spacing, kit.RULES["Act.b"])
+    width = length("width", width, kit.RULES["Cnt.a"] + 2 * kit.RULES["Cnt.c"])
+    if kind == "n":
+        spacing = max(spacing, WELL_ENCLOSURE + kit.RULES["NW.f"])
+    inner = around.enlarged(spacing, spacing)
+    ring = Ring(kind, inner, width)
+    for side in ring.sides():
+        drawing.box(kit.ACTIV, side.left, side.bottom, side.right, side.top)
+        drawing.box(kit.METAL1, side.left, side.bottom, side.right, side.top)
+    inner_line, outer_line = ring.inner, ring.outer
+    margin = width + kit.RULES["Cnt.b"]
+    drawing.contacts(outer_line.left, inner_line.top, outer_line.right, outer_line.top)
+    drawing.contacts(outer_line.left, outer_line.bottom, outer_line.right, inner_line.bottom)
+    drawing.contacts(outer_line.left, outer_line.bottom + margin, inner_line.left, outer_line.top - margin)
+    drawing.contacts(inner_line.right, outer_line.bottom + margin, outer_line.right, outer_line.top - margin)
+    if kind == "p":
+        implant = inner.enlarged(-IMPLANT_OVERLAP, -IMPLANT_OVERLAP)
+        outside = ring.outer.enlarged(IMPLANT_OVERLAP, IMPLANT_OVERLAP)
+        frame(drawing, kit.PSD, implant, outside)
+    else:
+        well_inside = inner.enlarged(-WELL_ENCLOSURE, -WELL_ENCLOSURE)
+        well_outside = ring.outer.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE)
+        frame(drawing, kit.NWELL, well_inside, well_outside)
+    return ring
+
+
+def frame(drawing, layer, inside, outside):
+    drawing.box(layer, outside.left, inside.top, outside.right, outside.top)
+    drawing.box(layer, outside.left, outside.bottom, outside.right, inside.bottom)
+    drawing.box(layer, outside.left, inside.bottom, inside.left, inside.top)
+    drawing.box(layer, inside.right, inside.bottom, outside.right, inside.top)
+
+
+def bounds(ring):
+    if ring.kind == "p":
+        return ring.outer.enlarged(IMPLANT_OVERLAP, IMPLANT_OVERLAP)
+    return ring.outer.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE)
