@@ -2,7 +2,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build signoff test check pictures pending clean
+.PHONY: all build signoff test check pictures wiring pending clean
 
 all: signoff
 
@@ -35,6 +35,9 @@ check: test signoff
 
 pictures: build
 	$(PYTHON) -m pismo.picture --all build/gds docs/cells
+
+wiring: signoff
+	$(PYTHON) -m pismo.measure.wiring $(wildcard build/signoff/primitives/netlists/*.spice) > docs/cells/wiring.md
 
 clean:
 	rm -rf build

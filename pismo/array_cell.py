@@ -10,9 +10,15 @@ from .errors import ParameterError
 WELL = "WELL"
 
 
-def build(name, rows, devices, ports, rings, title, dummies=True):
-    if not rings or rings[0] != "p" or any(kind not in ("p", "n") for kind in rings) or len(set(rings)) != len(rings):
-        raise ParameterError("rings", f"must start with the substrate ring 'p' and may add an n-well ring 'n', got {rings!r}")
+def check_rings(rings):
+    if rings in (("p",), ["p"], ("p", "n"), ["p", "n"]):
+        return tuple(rings)
+    raise ParameterError("rings", f"must be ('p',) or ('p', 'n'), got {rings!r}")
+
+
+def build(name, rows, devices, ports, rings, names=None, dummies=True):
+    rings = check_rings(rings)
+    ports = list(ports) + ([WELL] if "n" in rings else [])
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
@@ -48,17 +54,20 @@ def build(name, rows, devices, ports, rings, title, dummies=True):
     outline = around
     drawing.box(kit.BOUNDARY, outline.left, outline.bottom, outline.right, outline.top)
 
+    text = subcircuit(name, ports, array.units, names or {})
+    return Cell(name, layout, top, pins, text, {"rows": array.rows, "rings": list(rings)})
+
+
+def subcircuit(name, ports, units, names):
     lines = [f"* {name}, written by pismo from the generator's parameters, not from the layout",
              f".subckt {name} {' '.join(ports)}"]
     counters = {}
-    for letter, collector, base, emitter in array.units:
-        key = "dummy" if collector == SUBSTRATE else letter
+    for letter, collector, base, emitter in units:
+        key = "DUMMY" if collector == SUBSTRATE else names.get(letter, letter) + "_"
         counters[key] = counters.get(key, 0) + 1
-        instance = f"XDUMMY{counters[key]}" if key == "dummy" else f"X{title[letter]}_{counters[key]}"
-        lines.append(f"{instance} {collector} {base} {emitter} {SUBSTRATE} npn13G2 Nx=1")
+        lines.append(f"X{key}{counters[key]} {collector} {base} {emitter} {SUBSTRATE} npn13G2 Nx=1")
     lines.append(f".ends {name}")
-    subcircuit = "\n".join(lines) + "\n"
-    return Cell(name, layout, top, pins, subcircuit, {"rows": array.rows, "rings": list(rings)})
+    return "\n".join(lines) + "\n"
 
 
 def ring_pin(drawing, ring, name):

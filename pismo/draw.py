@@ -44,7 +44,6 @@ class Drawing:
             self.via(index, x, y, columns, rows)
 
     def contacts(self, x1, y1, x2, y2):
-        """A row of contacts along the longer side of a box, centred in it."""
         size = kit.RULES["Cnt.a"]
         pitch = size + kit.RULES["Cnt.b"] + 0.02
         margin = kit.RULES["Cnt.c"] + 0.1

@@ -80,8 +80,9 @@ class Array:
                 nets = [net for net in canonical[side] if any(t[side] == net for t in present)]
                 groups.append(nets[::-1] if row % 2 else nets)
             collectors, bases, emitters = groups
-            if DUMMY in text:
-                collectors = collectors + [SUBSTRATE]
+            # Substrate tracks on both sides of each group give every signal track the same neighbours.
+            collectors = [SUBSTRATE] + collectors + [SUBSTRATE]
+            bases = [SUBSTRATE] + bases + [SUBSTRATE]
             if len(emitters) > 2:
                 raise ValueError(f"pattern: a row may hold two emitter nets, row {row} holds {len(emitters)}")
             above = kit.NPN_EXTENT[3] + GAP + len(collectors) * (COLLECTOR_WIDTH + TRACK_SPACE) - TRACK_SPACE

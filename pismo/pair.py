@@ -34,6 +34,6 @@ def pair(units=2, pattern=None, rings=("p",), name="pair_npn"):
     else:
         require_common_centroid(pattern, rows, DEVICES)
     devices = {"A": ("CA", "BA", "E"), "B": ("CB", "BB", "E")}
-    cell = build(name, rows, devices, PORTS, tuple(rings), {"A": "A", "B": "B"})
+    cell = build(name, rows, devices, PORTS, rings)
     cell.properties.update(units=units, pattern=pattern, common_centroid=units > 1)
     return cell

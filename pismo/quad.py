@@ -27,7 +27,6 @@ def quad(units=2, pattern=None, rings=("p",), name="quad_npn"):
         pattern = default_pattern(units)
     rows = parse(pattern, DEVICES, units)
     require_common_centroid(pattern, rows, DEVICES)
-    ports = PORTS + (["WELL"] if "n" in rings else [])
-    cell = build(name, rows, TERMINALS, ports, tuple(rings), {letter: letter for letter in DEVICES})
+    cell = build(name, rows, TERMINALS, PORTS, rings)
     cell.properties.update(units=units, pattern=pattern, common_centroid=True)
     return cell

@@ -1,0 +1,120 @@
+import argparse
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)(?:f)?$", re.IGNORECASE)
+
+
+class NetlistError(ValueError):
+    pass
+
+
+@dataclass
+class Extracted:
+    name: str
+    ports: list
+    capacitors: list = field(default_factory=list)
+    devices: int = 0
+
+
+def value(text, where):
+    match = NUMBER.match(text)
+    if not match:
+        raise NetlistError(f"{where}: {text!r} is not a capacitance")
+    number = float(match.group(1)) * SUFFIXES.get(match.group(2).lower(), 1.0)
+    if number < 0:
+        raise NetlistError(f"{where}: negative capacitance {text}")
+    return number
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no extracted netlist")
+    found = None
+    ended = False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        where = f"{path}:{number}"
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if found is not None:
+                raise NetlistError(f"{where}: a second subcircuit; one cell a file is read")
+            if len(words) < 2:
+                raise NetlistError(f"{where}: .subckt without a name")
+            found = Extracted(words[1], words[2:])
+        elif found is None or ended:
+            raise NetlistError(f"{where}: {line.strip()!r} stands outside the subcircuit")
+        elif head == ".ends":
+            ended = True
+        elif head.startswith("c"):
+            if len(words) != 4:
+                raise NetlistError(f"{where}: a capacitor needs two nets and a value: {line.strip()!r}")
+            found.capacitors.append((words[1], words[2], value(words[3], where)))
+        elif head.startswith("x"):
+            found.devices += 1
+        else:
+            raise NetlistError(f"{where}: unread line {line.strip()!r}")
+    if found is None:
+        raise NetlistError(f"{path}: no .subckt")
+    if not ended:
+        raise NetlistError(f"{path}: the subcircuit has no .ends")
+    return found
+
+
+def totals(extracted):
+    result = {port: 0.0 for port in extracted.ports}
+    for first, second, farads in extracted.capacitors:
+        if first == second:
+            continue
+        result[first] = result.get(first, 0.0) + farads
+        result[second] = result.get(second, 0.0) + farads
+    return result
+
+
+def imbalance_pct(table, first, second):
+    for net in (first, second):
+        if net not in table:
+            raise NetlistError(f"no net {net} in the extracted netlist")
+    mean = (table[first] + table[second]) / 2
+    if mean == 0:
+        raise NetlistError(f"{first} and {second} carry no wiring capacitance")
+    return 100 * abs(table[first] - table[second]) / mean
+
+
+PAIRS = [("CA", "CB"), ("BA", "BB"), ("CP", "CN"), ("BP", "BN"), ("EA", "EB")]
+
+
+def report(paths, source):
+    lines = [f"Written by `python -m pismo.measure.wiring` from the extracted netlists of `{source}`.", ""]
+    lines += ["| cell | port | wiring fF |", "|---|---|---|"]
+    balance = ["", "| cell | ports | imbalance % |", "|---|---|---|"]
+    for path in paths:
+        extracted = read(path)
+        table = totals(extracted)
+        for port in extracted.ports:
+            lines.append(f"| {extracted.name} | {port} | {table[port] * 1e15:.2f} |")
+        for first, second in PAIRS:
+            if first in extracted.ports and second in extracted.ports:
+                balance.append(f"| {extracted.name} | {first}, {second} | {imbalance_pct(table, first, second):.1f} |")
+    return "\n".join(lines + balance) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python -m pismo.measure.wiring")
+    parser.add_argument("netlists", nargs="+")
+    parser.add_argument("--source", default="signoff run signoff/primitives.toml")
+    arguments = parser.parse_args()
+    try:
+        sys.stdout.write(report(arguments.netlists, arguments.source))
+    except NetlistError as error:
+        sys.exit(f"wiring: {error}")
+
+
+if __name__ == "__main__":
+    main()

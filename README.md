@@ -1,0 +1,39 @@
+# pismo-cells
+
+pismo-cells is a Python library of IHP SG13G2 layout primitives for SiGe RF work. Each generator draws a layout with klayout.db and writes the SPICE subcircuit that the layout must match, from the same parameters. The first block built from the library is a micromixer down-converter for a 20 GHz receiver with a 1 GHz IF.
+
+## Set-up
+
+On a fresh machine, from the project's root:
+
+```
+make          # build every layout and netlist into build/ and sign off what exists
+make check    # everything CI runs: the tests, the build and every signoff run
+```
+
+`make` creates a Python environment in `.venv/` with the packages of `pyproject.toml`.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS with Magic and Netgen, extraction, and the benches at every corner |
+| KLayout, Magic, Netgen, ngspice | run by `signoff` |
+| IHP SG13G2 kit under `$PDK_ROOT` | device cells, rules and models |
+| Python 3.11 with venv | the generators and tests |
+
+Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make` prints at the end.
+
+## Repository
+
+| path | holds |
+|---|---|
+| `pismo/` | the library: kit data, the cell type, the npn13G2 array, pair, quad and guard-ring generators, pictures |
+| `cells/` | the subcircuits that the generators write, committed and compared with each build |
+| `signoff/` | `primitives.toml`, `micromixer.toml`, the locked limits and `pending` |
+| `blocks/micromixer/` | the micromixer's description |
+| `studies/` | study decks and their Makefiles |
+| `tests/` | pytest tests |
+| `docs/` | the cell datasheet, cell pictures, the design-review table and study reports |
+
+The cells, their ports and their signed-off figures are in `docs/primitives.md`.

@@ -1,0 +1,64 @@
+Written by `python -m pismo.measure.wiring` from the extracted netlists of `signoff run signoff/primitives.toml`.
+
+| cell | port | wiring fF |
+|---|---|---|
+| npn_unit | C | 3.47 |
+| npn_unit | B | 2.98 |
+| npn_unit | E | 2.35 |
+| npn_unit | SUB | 7.67 |
+| pair_npn | CA | 15.98 |
+| pair_npn | CB | 16.25 |
+| pair_npn | BA | 14.65 |
+| pair_npn | BB | 14.74 |
+| pair_npn | E | 10.88 |
+| pair_npn | SUB | 41.96 |
+| pair_npn1 | CA | 10.28 |
+| pair_npn1 | CB | 10.44 |
+| pair_npn1 | BA | 9.51 |
+| pair_npn1 | BB | 9.58 |
+| pair_npn1 | E | 7.31 |
+| pair_npn1 | SUB | 27.66 |
+| pair_npn3 | CA | 34.68 |
+| pair_npn3 | CB | 35.81 |
+| pair_npn3 | BA | 34.24 |
+| pair_npn3 | BB | 34.92 |
+| pair_npn3 | E | 29.19 |
+| pair_npn3 | SUB | 87.84 |
+| pair_npn4 | CA | 36.06 |
+| pair_npn4 | CB | 36.99 |
+| pair_npn4 | BA | 35.09 |
+| pair_npn4 | BB | 35.69 |
+| pair_npn4 | E | 29.52 |
+| pair_npn4 | SUB | 89.61 |
+| quad_npn | CP | 36.12 |
+| quad_npn | CN | 37.04 |
+| quad_npn | BP | 35.13 |
+| quad_npn | BN | 35.45 |
+| quad_npn | EA | 34.56 |
+| quad_npn | EB | 34.88 |
+| quad_npn | SUB | 104.38 |
+| quad_npn | WELL | 15.41 |
+| quad_npn4 | CP | 59.25 |
+| quad_npn4 | CN | 60.21 |
+| quad_npn4 | BP | 55.70 |
+| quad_npn4 | BN | 55.99 |
+| quad_npn4 | EA | 52.50 |
+| quad_npn4 | EB | 52.96 |
+| quad_npn4 | SUB | 146.89 |
+
+| cell | ports | imbalance % |
+|---|---|---|
+| pair_npn | CA, CB | 1.7 |
+| pair_npn | BA, BB | 0.6 |
+| pair_npn1 | CA, CB | 1.6 |
+| pair_npn1 | BA, BB | 0.7 |
+| pair_npn3 | CA, CB | 3.2 |
+| pair_npn3 | BA, BB | 2.0 |
+| pair_npn4 | CA, CB | 2.6 |
+| pair_npn4 | BA, BB | 1.7 |
+| quad_npn | CP, CN | 2.5 |
+| quad_npn | BP, BN | 0.9 |
+| quad_npn | EA, EB | 0.9 |
+| quad_npn4 | CP, CN | 1.6 |
+| quad_npn4 | BP, BN | 0.5 |
+| quad_npn4 | EA, EB | 0.9 |
