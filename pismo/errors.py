@@ -15,6 +15,7 @@ def whole_number(parameter, value, least=1):
 def length(parameter, value, least):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ParameterError(parameter, f"must be a length in um, got {value!r}")
-    if not value >= least:
-        raise ParameterError(parameter, f"must be at least {least} um, got {value}")
+    # Rule sums carry float error, so lengths compare on a 1 nm grid.
+    if not round(value, 3) >= round(least, 3):
+        raise ParameterError(parameter, f"must be at least {round(least, 3):g} um, got {value}")
     return float(value)

@@ -1,6 +1,7 @@
 import klayout.db as db
 
 from . import kit
+from .errors import ParameterError
 from .pattern import DUMMY
 
 PITCH = 6.7
@@ -84,7 +85,7 @@ class Array:
             collectors = [SUBSTRATE] + collectors + [SUBSTRATE]
             bases = [SUBSTRATE] + bases + [SUBSTRATE]
             if len(emitters) > 2:
-                raise ValueError(f"pattern: a row may hold two emitter nets, row {row} holds {len(emitters)}")
+                raise ParameterError("pattern", f"a row may hold two emitter nets, row {row} holds {len(emitters)}")
             above = kit.NPN_EXTENT[3] + GAP + len(collectors) * (COLLECTOR_WIDTH + TRACK_SPACE) - TRACK_SPACE
             below = -kit.NPN_EXTENT[1] + GAP + len(bases) * (BASE_WIDTH + TRACK_SPACE) - TRACK_SPACE
             centre = top - above

@@ -36,7 +36,8 @@ class Ring:
 def draw_ring(drawing, kind, around, spacing=0.5, width=ACTIV_WIDTH):
     if kind not in ("p", "n"):
         raise ParameterError("kind", f"a guard ring is 'p' (substrate) or 'n' (n-well), not {kind!r}")
-    spacing = length("spacing", spacing, kit.RULES["Act.b"])
+    # The ring's pSD reaches inside its Activ, and the group may end in pSD of its own.
+    spacing = length("spacing", spacing, kit.RULES["pSD.b"] + IMPLANT_OVERLAP)
     width = length("width", width, kit.RULES["Cnt.a"] + 2 * kit.RULES["Cnt.c"])
     if kind == "n":
         spacing = max(spacing, WELL_ENCLOSURE + kit.RULES["NW.f"])

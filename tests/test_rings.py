@@ -58,13 +58,20 @@ def test_unknown_ring_kind_names_kind(kind):
     assert error.value.parameter == "kind"
 
 
-@pytest.mark.parametrize("spacing", [-1, 0.1, "1"])
-def test_ring_spacing_under_the_activ_rule_names_spacing(spacing):
+@pytest.mark.parametrize("spacing", [-1, 0.1, 0.40, "1"])
+def test_ring_spacing_under_the_implant_rule_names_spacing(spacing):
     layout = db.Layout()
     drawing = Drawing(layout, layout.create_cell("bad"))
     with pytest.raises(ParameterError) as error:
         draw_ring(drawing, "p", db.DBox(0, 0, 1, 1), spacing=spacing)
     assert error.value.parameter == "spacing"
+
+
+def test_ring_at_the_least_spacing_is_drawn():
+    layout = db.Layout()
+    drawing = Drawing(layout, layout.create_cell("least"))
+    ring = draw_ring(drawing, "p", db.DBox(0, 0, 1, 1), spacing=0.41)
+    assert ring.inner.left == pytest.approx(-0.41)
 
 
 def test_pair_with_a_well_ring_gains_the_well_port():
