@@ -24,13 +24,16 @@ class Ring:
         return self.inner.enlarged(half, half)
 
     def sides(self):
-        inner, outer = self.inner, self.outer
-        return [
-            db.DBox(outer.left, inner.top, outer.right, outer.top),
-            db.DBox(outer.left, outer.bottom, outer.right, inner.bottom),
-            db.DBox(outer.left, inner.bottom, inner.left, inner.top),
-            db.DBox(inner.right, inner.bottom, outer.right, inner.top),
-        ]
+        return frame_boxes(self.inner, self.outer)
+
+
+def frame_boxes(inside, outside):
+    return [
+        db.DBox(outside.left, inside.top, outside.right, outside.top),
+        db.DBox(outside.left, outside.bottom, outside.right, inside.bottom),
+        db.DBox(outside.left, inside.bottom, inside.left, inside.top),
+        db.DBox(inside.right, inside.bottom, outside.right, inside.top),
+    ]
 
 
 def draw_ring(drawing, kind, around, spacing=0.5, width=ACTIV_WIDTH):
@@ -64,10 +67,8 @@ def draw_ring(drawing, kind, around, spacing=0.5, width=ACTIV_WIDTH):
 
 
 def frame(drawing, layer, inside, outside):
-    drawing.box(layer, outside.left, inside.top, outside.right, outside.top)
-    drawing.box(layer, outside.left, outside.bottom, outside.right, inside.bottom)
-    drawing.box(layer, outside.left, inside.bottom, inside.left, inside.top)
-    drawing.box(layer, inside.right, inside.bottom, outside.right, inside.top)
+    for side in frame_boxes(inside, outside):
+        drawing.box(layer, side.left, side.bottom, side.right, side.top)
 
 
 def bounds(ring):
