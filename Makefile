@@ -36,8 +36,10 @@ check: test signoff
 pictures: build
 	$(PYTHON) -m pismo.picture --all build/gds docs/cells
 
+# The netlists exist only after the sign-off run, so the shell expands their names, not make.
 wiring: signoff
-	$(PYTHON) -m pismo.measure.wiring $(wildcard build/signoff/primitives/netlists/*.spice) > docs/cells/wiring.md
+	$(PYTHON) -m pismo.measure.wiring build/signoff/primitives/netlists/*.spice > docs/cells/wiring.md.new
+	mv docs/cells/wiring.md.new docs/cells/wiring.md
 
 clean:
 	rm -rf build
