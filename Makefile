@@ -2,7 +2,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build signoff test check pictures wiring pending clean
+.PHONY: all build signoff test check wiring-agreement pictures wiring pending clean
 
 all: signoff
 
@@ -31,15 +31,20 @@ pending:
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-check: test signoff
+check: test wiring-agreement
+
+# WIRING AGREEMENT
+# Our sum of each netlist that the sign-off run has just extracted must equal that run's wiring figure.
+wiring-agreement: signoff
+	$(PYTHON) -m pismo.measure.wiring --against build/signoff/primitives
 
 pictures: build
-	$(PYTHON) -m pismo.picture --all build/gds docs/cells
+	$(PYTHON) -m pismo.picture --all build/gds doc/cells
 
 # The netlists exist only after the sign-off run, so the shell expands their names, not make.
 wiring: signoff
-	$(PYTHON) -m pismo.measure.wiring build/signoff/primitives/netlists/*.spice > docs/cells/wiring.md.new
-	mv docs/cells/wiring.md.new docs/cells/wiring.md
+	$(PYTHON) -m pismo.measure.wiring build/signoff/primitives/netlists/*.spice > doc/cells/wiring.md.new
+	mv doc/cells/wiring.md.new doc/cells/wiring.md
 
 clean:
 	rm -rf build

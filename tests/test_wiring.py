@@ -1,11 +1,14 @@
+import json
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from pismo.measure.wiring import NetlistError, imbalance_pct, read, report, totals
+from pismo.measure.wiring import NetlistError, agreement, imbalance_pct, read, report, totals
 
 CASES = Path(__file__).parent / "cases"
-FIXTURES = Path(__file__).parent / "fixtures"
 
 
 def test_hand_netlist_totals():
@@ -16,10 +19,13 @@ def test_hand_netlist_totals():
     assert table["SUB"] == pytest.approx(3.0e-15)
 
 
-def test_totals_agree_with_the_sign_off_total():
-    # signoff run signoff/primitives.toml printed pair_npn.wiring_fF = 57.23098 for this netlist.
-    extracted = read(FIXTURES / "pair_npn.extracted.spice")
-    assert sum(totals(extracted).values()) / 2 == pytest.approx(57.23098e-15, rel=1e-6)
+def test_hand_pair_totals():
+    # CA: 2 + 4 fF. CB: 2 + 3 fF. BA and BB: 1 + 2 fF each. E: 1.5 fF. All seven capacitors: 15.5 fF.
+    table = totals(read(CASES / "wiring_pair.spice"))
+    assert table["CA"] == pytest.approx(6.0e-15)
+    assert table["CB"] == pytest.approx(5.0e-15)
+    assert table["E"] == pytest.approx(1.5e-15)
+    assert sum(table.values()) / 2 == pytest.approx(15.5e-15)
 
 
 @pytest.mark.parametrize("first, second", [("A", "B"), ("B", "A")])
@@ -56,6 +62,126 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_report_names_its_source():
-    text = report([FIXTURES / "pair_npn.extracted.spice"], "signoff run signoff/primitives.toml")
+    text = report([CASES / "wiring_pair.spice"], "signoff run signoff/primitives.toml")
     assert "signoff run signoff/primitives.toml" in text
-    assert "| pair_npn | CA, CB |" in text
+    assert "| pair | CA | 6.00 |" in text
+    # 1 fF between 6 fF and 5 fF is 18.2 % of their mean.
+    assert "| pair | CA, CB | 18.2 |" in text
+    assert "| pair | BA, BB | 0.0 |" in text
+
+
+# AGREEMENT WITH THE SIGN-OFF RUN
+
+PAIR_FF = 15.5
+SMALL_FF = 4.0
+
+
+def run_folder(tmp_path, figures, netlists=("pair", "small")):
+    folder = tmp_path / "run"
+    (folder / "netlists").mkdir(parents=True)
+    for cell in netlists:
+        shutil.copy(CASES / f"wiring_{cell}.spice", folder / "netlists" / f"{cell}.spice")
+    (folder / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": figures}))
+    return folder
+
+
+def matching():
+    return {"pair.wiring_fF": PAIR_FF, "small.wiring_fF": SMALL_FF, "pair.area_um2": 12.0}
+
+
+def test_agreement_reads_every_cell(tmp_path):
+    rows = agreement(run_folder(tmp_path, matching()))
+    assert [cell for cell, _, _ in rows] == ["pair", "small"]
+    assert rows[0][1] == pytest.approx(PAIR_FF)
+    assert rows[1][1] == pytest.approx(SMALL_FF)
+
+
+@pytest.mark.parametrize("factor", [1 + 0.9e-6, 1 - 0.9e-6])
+def test_agreement_within_the_tolerance_passes(tmp_path, factor):
+    figures = matching() | {"pair.wiring_fF": PAIR_FF * factor}
+    agreement(run_folder(tmp_path, figures))
+
+
+@pytest.mark.parametrize("factor", [1 + 1.1e-6, 1 - 1.1e-6])
+def test_agreement_just_past_the_tolerance_fails(tmp_path, factor):
+    figures = matching() | {"pair.wiring_fF": PAIR_FF * factor}
+    with pytest.raises(NetlistError, match="pair: the netlist sums to 15.5 fF"):
+        agreement(run_folder(tmp_path, figures))
+
+
+def test_a_factor_of_two_fails(tmp_path):
+    figures = matching() | {"small.wiring_fF": 2 * SMALL_FF}
+    with pytest.raises(NetlistError, match="small: the netlist sums to 4 fF, the sign-off report gives 8 fF"):
+        agreement(run_folder(tmp_path, figures))
+
+
+def test_a_figure_without_its_netlist_fails(tmp_path):
+    with pytest.raises(NetlistError, match="no extracted netlist"):
+        agreement(run_folder(tmp_path, matching(), netlists=("pair",)))
+
+
+def test_a_netlist_without_its_figure_fails(tmp_path):
+    figures = {"pair.wiring_fF": PAIR_FF}
+    with pytest.raises(NetlistError, match="for small"):
+        agreement(run_folder(tmp_path, figures))
+
+
+def test_a_netlist_of_another_cell_fails(tmp_path):
+    folder = run_folder(tmp_path, matching())
+    shutil.copy(CASES / "wiring_small.spice", folder / "netlists" / "pair.spice")
+    with pytest.raises(NetlistError, match="pair.spice holds the subcircuit small"):
+        agreement(folder)
+
+
+def test_a_garbled_netlist_fails(tmp_path):
+    folder = run_folder(tmp_path, matching())
+    (folder / "netlists" / "small.spice").write_text(".subckt small A\nC1 A B\n.ends small\n")
+    with pytest.raises(NetlistError, match="two nets and a value"):
+        agreement(folder)
+
+
+def test_a_missing_report_fails(tmp_path):
+    folder = run_folder(tmp_path, matching())
+    (folder / "report.json").unlink()
+    with pytest.raises(NetlistError, match="no sign-off report"):
+        agreement(folder)
+
+
+@pytest.mark.parametrize("text, words", [
+    ('{"figures": {"pair.wiring_fF": 15.5', "no figures can be read"),
+    ('{"verdict": "OPEN"}', "no figures can be read"),
+    ("[1, 2]", "no figures can be read"),
+    ('{"figures": [15.5]}', "not a table"),
+    ('{"figures": {"pair.area_um2": 12.0}}', "no wiring_fF figure"),
+    ('{"figures": {"pair.wiring_fF": "15.5"}}', "not a number"),
+    ('{"figures": {"pair.wiring_fF": null}}', "not a number"),
+    ('{"figures": {"pair.wiring_fF": NaN}}', "not a number"),
+    ('{"figures": {"pair.wiring_fF": true}}', "not a number"),
+])
+def test_a_garbled_report_fails(tmp_path, text, words):
+    folder = run_folder(tmp_path, matching())
+    (folder / "report.json").write_text(text)
+    with pytest.raises(NetlistError, match=words):
+        agreement(folder)
+
+
+def test_the_command_fails_on_a_missing_run(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "pismo.measure.wiring", "--against", str(tmp_path / "absent")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no sign-off report" in result.stderr
+
+
+def test_the_command_passes_on_a_matching_run(tmp_path):
+    folder = run_folder(tmp_path, matching())
+    result = subprocess.run([sys.executable, "-m", "pismo.measure.wiring", "--against", str(folder)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "every total agrees" in result.stdout
+
+
+@pytest.mark.parametrize("arguments", [[], ["a.spice", "--against", "run"]])
+def test_the_command_takes_netlists_or_a_run(arguments):
+    result = subprocess.run([sys.executable, "-m", "pismo.measure.wiring", *arguments], capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "either extracted netlists or --against" in result.stderr

@@ -1,4 +1,6 @@
 import argparse
+import json
+import math
 import re
 import sys
 from dataclasses import dataclass, field
@@ -105,13 +107,70 @@ def report(paths, source):
     return "\n".join(lines + balance) + "\n"
 
 
+# AGREEMENT WITH THE SIGN-OFF RUN
+
+SUFFIX = ".wiring_fF"
+TOLERANCE = 1e-6
+
+
+def signoff_figures(report_path):
+    report_path = Path(report_path)
+    if not report_path.is_file():
+        raise NetlistError(f"{report_path}: no sign-off report")
+    try:
+        figures = json.loads(report_path.read_text())["figures"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise NetlistError(f"{report_path}: no figures can be read ({error})") from None
+    if not isinstance(figures, dict):
+        raise NetlistError(f"{report_path}: the figures are not a table")
+    result = {}
+    for name, number in figures.items():
+        if not name.endswith(SUFFIX):
+            continue
+        if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
+            raise NetlistError(f"{report_path}: {name} is not a number: {number!r}")
+        result[name[:-len(SUFFIX)]] = number
+    if not result:
+        raise NetlistError(f"{report_path}: no {SUFFIX[1:]} figure")
+    return result
+
+
+def agreement(run_folder):
+    run_folder = Path(run_folder)
+    figures = signoff_figures(run_folder / "report.json")
+    netlists = {path.stem: path for path in sorted((run_folder / "netlists").glob("*.spice"))}
+    unmeasured = sorted(set(netlists) - set(figures))
+    if unmeasured:
+        raise NetlistError(f"no {SUFFIX[1:]} figure in the sign-off report for {', '.join(unmeasured)}")
+    rows = []
+    for cell in sorted(figures):
+        extracted = read(run_folder / "netlists" / f"{cell}.spice")
+        if extracted.name != cell:
+            raise NetlistError(f"{cell}.spice holds the subcircuit {extracted.name}")
+        ours = sum(totals(extracted).values()) / 2 * 1e15
+        theirs = figures[cell]
+        if abs(ours - theirs) > TOLERANCE * max(abs(ours), abs(theirs)):
+            raise NetlistError(f"{cell}: the netlist sums to {ours:.7g} fF, the sign-off report gives {theirs:.7g} fF")
+        rows.append((cell, ours, theirs))
+    return rows
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python -m pismo.measure.wiring")
-    parser.add_argument("netlists", nargs="+")
+    parser.add_argument("netlists", nargs="*")
     parser.add_argument("--source", default="signoff run signoff/primitives.toml")
+    parser.add_argument("--against", metavar="RUN_FOLDER",
+                        help="compare each netlist's total with the figure of that sign-off run")
     arguments = parser.parse_args()
+    if bool(arguments.netlists) == bool(arguments.against):
+        parser.error("give either extracted netlists or --against a sign-off run folder")
     try:
-        sys.stdout.write(report(arguments.netlists, arguments.source))
+        if arguments.against:
+            for cell, ours, theirs in agreement(arguments.against):
+                print(f"{cell}: {ours:.7g} fF from the netlist, {theirs:.7g} fF from the report")
+            print(f"wiring: every total agrees with {arguments.against}/report.json within {TOLERANCE:g}")
+        else:
+            sys.stdout.write(report(arguments.netlists, arguments.source))
     except NetlistError as error:
         sys.exit(f"wiring: {error}")
 

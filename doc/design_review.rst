@@ -1,0 +1,173 @@
+Design review table
+===================
+
+This table answers every finding of the project's three design reviews of the micromixer plan: the first review (DR1 to DR11, "Design review of the first plan"), the second review's cases (R1 to R4) and the review of the wake-up revision (W1 to W5). Each row names the test or run that answers it and its status at this commit. Only the npn13G2 unit, pair and quad cells exist so far, so most answers wait for the block, its benches and the studies, and each of those is a row of ``signoff/pending``.
+
+The review of the wake-up revision judged each of its findings serious or minor, and the W rows carry that judgement. The first two reviews gave no severity, so we judged the DR and R rows by one rule.
+
+- **serious**: in the block as planned, the case breaks a binding row or a device rating, keeps a binding row from being judged, or lets a check pass a block that fails one.
+- **minor**: the case moves a budget, a study or the reach of a check, and no binding row or rating is broken by it.
+
+The runs behind R2 to R4 are in ``doc/studies/review-cases.md``, made by ``make -C studies/review-cases all`` on schematic stand-ins at one corner each. R1 was judged from the plan alone. No W row has been run by the project yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 22 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - DR1
+     - During wake-up only the quad device and Q2 carry current between RL and RE2. At 100 uA the resistive drops are about 40 mV, so one VCE is at least 1.63 V at 3.3 V.
+     - serious
+     - The cascode QC2 puts three junction devices in every collector path, with its base up before IZ is released. R3 shows that this alone is not enough, and W1 and W2 add the wake level and the sequenced entry.
+     - Row npn_vce_wake of the wakeup bench, on the schematic at every corner and then on the extracted block.
+     - open. The block and its wakeup bench are not built.
+   * - DR2
+     - PD at VCC on an sg13_lv gate gives 3.3 V against 1.65 V, and an lv PMOS feeding IZ sees 3.3 V in power-down against a BVDSS of 2.2 V. Nothing scanned MOS voltages.
+     - serious
+     - The MOS mirror gets sg13_hv variants, PD drives only thick-oxide gates, lv devices sit under cascodes, and the supply stops at 3.3 V.
+     - Rows lv_mos_voltage and hv_mos_voltage of the wakeup bench, and the sg13_hv cells of the MOS mirror in ``signoff/primitives.toml``.
+     - open. The MOS mirror, the block and its wakeup bench are not built.
+   * - DR3
+     - On PD rising the quad bases are pulled to 0 V while the quad emitter node floats near 1.5 V to 2 V, so the reverse VEB passes the 1.0 V BVEBO.
+     - serious
+     - The wakeup bench drives PD high again after settling and scans the whole run. R4 and W4 set where the run ends.
+     - Row npn_veb_reverse of the wakeup bench.
+     - open. The wakeup bench is not built.
+   * - DR4
+     - A gain that starts 50 % low with a 35 ns time constant, run to 60 ns, reads 31.8 ns against its own last windows but needs 53.4 ns to come within 1 dB of its final gain. A reference that never starts also reads a short time.
+     - serious
+     - The settled gain comes from an operating-point run in the same deck, and the measurement fails when the last ten windows differ from it by more than 0.2 dB.
+     - Tests of the wake-up measurement on the review's 35 ns case and on a block that never starts, then row wake_up of the wakeup bench.
+     - open. The wake-up measurement and its bench are not written.
+   * - DR5
+     - The kit's npn13G2 cell carries an uncontacted p+ ring that the deck counts as a substrate tie, so LU.b and LVS pass with or without our guard ring.
+     - minor
+     - The fault guard_ring_removed names our own guard-ring check, which reads the guarded groups from the floorplan. Our LU.b script is tested on an sg13_lv NMOS group, which has no tie of its own.
+     - Our guard-ring check with the fault guard_ring_removed, and the LU.b script's tests. ``tests/test_rings.py`` already shows every drawn ring closed and a ring with one side removed open.
+     - open. The checks and the fault are not written.
+   * - DR6
+     - Halving the loop's bias devices raises Iq up to 2 times, Rin falls to about 46 ohm and the small-signal gain rises by about 0.8 dB, so the minimum-gain row cannot fail through that path.
+     - minor
+     - The IIP3 study predicts the fault with its sign and its large-signal headroom at every corner, for the bias side and the signal side of the loop. A miss is recorded only from the simulated fault entry.
+     - The fault prediction of the IIP3 study, then the fault entry translinear_half_area.
+     - open. The study and the block are not built.
+   * - DR7
+     - At fast_hot a PTAT current on bcs rppd is 1.45 times its tt value. With Iq of 1.5 mA and S/B of 1.5 the total passes 5.8 mA before the reference, against 6 mA.
+     - serious
+     - S/B of 3 or more, an IZ mirror of 1:4 or more, and Iq near 1.3 mA at 27 C, budgeted as Iq (2 + B/S) at fast_hot plus the reference and the LO bias.
+     - The operating point of the IIP3 study at fast_hot, then row supply_current of the twotone bench.
+     - open. The study and the twotone bench are not built.
+   * - DR8
+     - At -30 dBm a design near +11 dBm puts IM3 about 83 dB below a 20 mV IF tone, near 1.4 uV. The 20 dB floor rule then needs a floor near 0.1 uV, below ngspice's default vntol, so the IIP3 row could not be judged.
+     - serious
+     - Tones at -25 dBm, reltol and vntol set in the configuration, the 3:1 slope checked once in the study, and one extracted run timed before the CI budget is set.
+     - The two-tone measurement with its floor rule and its tests, the slope check of the IIP3 study, then row iip3 of the twotone bench.
+     - open. The measurement and the study are not written.
+   * - DR9
+     - A 1 pF coupler is -j7.8 ohm at 20.5 GHz. With 80 fF on node A, S11 is -9.9 dB, and no Rin does better than -10.2 dB.
+     - serious
+     - The coupler is at least 2 pF and Rin is centred in its window. W5 widens node A's budget to 75 fF before wiring, and the window is derived again for it.
+     - The S11 window of the IIP3 study's operating point, then row s11 of the sparam bench.
+     - open. The study and the sparam bench are not built.
+   * - DR10
+     - signoff fails a figure that meets a lone max only by being negative, so S11 of -14 dB against max -10 fails.
+     - serious
+     - The sparam bench lists s11_db in as_printed.
+     - ``as_printed = ["s11_db"]`` on the sparam bench in ``signoff/micromixer.toml``, and row s11.
+     - open. The sparam bench is not written.
+   * - DR11
+     - The loop puts Q1's base near 1.9 V. With one collector node shared with Q2 and held under 1.6 V for Q2, Q1's base-collector junction is forward by 0.3 V and its VCE is near 0.45 V. The plan's Headroom budget records 1.61 V on Q2 with one shared cascode bias.
+     - serious
+     - Separate cascode biases for the collectors of Q1 and Q2. R2 adds the corner slow_cold.
+     - The IIP3 study's DC run of every node of the stack at 3.0 V and 3.3 V, then row npn_vce of the twotone bench at every corner.
+     - open. The study and the twotone bench are not built.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 22 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - R1
+     - A PTAT reference with a zero-current state stays dead when VCC ramps with PD tied low, and every running bench starts from an operating point or from a PD edge. The case holds for the plan.
+     - serious
+     - The start-up acts on PD's level, not its edge (``blocks/micromixer/README.md``).
+     - Row start_up_gain of the startup bench, which holds PD at 0 V and ramps VCC from 0 V in 100 ns and in 10 us at every corner.
+     - open. The reference and the startup bench are not built.
+   * - R2
+     - The case said that at 3.0 V and -40 C the LO bias keeps only 60 mV and the quad saturates. Its figures do not hold. Q1's base reaches 1.884 V and the LO bias keeps 224 mV. With a fixed 2.75 V LO bias, Q1's base-collector junction is forward by 26 mV at -40 C and the quad's by 0.323 V at 125 C.
+     - minor
+     - The LO bias tracks VBE, and ``signoff/micromixer.toml`` keeps the corner slow_cold (ss, wcs passives and HBT, 3.0 V, -40 C), since no locked corner runs cold at 3.0 V.
+     - ``make -C studies/review-cases case2``, then every bench of the block at slow_cold.
+     - The corner is in the configuration. The block's rows at slow_cold are open.
+   * - R3
+     - Node A starts near 0 V, so Q1 and the quad share the supply while Q1 charges the coupler. Q1 reaches 2.349 V VCE while conducting with a 3 ns base ramp and 1.998 V with a 20 ns ramp. An ideal precharge fixes VCE, but held through power-down it draws 2.55 mA and puts 0.904 V of reverse VEB on Q1.
+     - serious
+     - Node A is brought up by a precharge follower that is not held through power-down, with VLO at a wake level until node A is up (W1).
+     - ``make -C studies/review-cases case3``, then row npn_vce_wake of the wakeup bench.
+     - open. Pending under micromixer:spec:npn_vce_wake.
+   * - R4
+     - The wake-up run had no end after PD rises. The case's figures do not hold, since the quad emitters follow the falling bases, but its point does. The reverse VEB peaks 51 ns after PD at 0.811 V, and at 1.110 V with 10 fF on the quad emitter node.
+     - serious
+     - The wakeup bench runs on until every npn13G2 base, averaged over each LO period, is within 10 mV of its DC power-down value, and fails if that is not reached (W4).
+     - ``make -C studies/review-cases case4``, then row npn_veb_reverse of the wakeup bench.
+     - open. Pending under micromixer:spec:npn_veb_reverse.
+
+Review of the wake-up revision
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 22 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - W1
+     - Before Q1 conducts, the quad peak-detects the LO and holds EA near VLO - 0.45 V. With node A precharged to 0.5 V, Q1 first conducts at 1.86 V VCE at tt, 2.00 V at -40 C and 1.66 V at 125 C, and at 1.71 V at tt with the LO off.
+     - serious
+     - VLO waits at a wake level about 0.45 V under its running value, tracking VBE, until a level detector sees node A within 0.1 V of its running level.
+     - Row npn_vce_wake of the wakeup bench at every corner, slow_cold included.
+     - open. The wake level, the level detector and the wakeup bench are not built.
+   * - W2
+     - Grounding EA and EB on power-down entry while the quad bases fall through their bias resistors turns Q5 on at 1.80 V VCE and 235 uA a unit, above 10 uA up to 3.25 V, with QC2 at 1.60 V. Grounding the bases first leaves EA 1.8 V above them.
+     - serious
+     - Entry is sequenced. A switch from Q1's base to node A cuts the signal current, EA, EB and Q2's collector are drawn down by sinks under 10 uA a unit while the bases fall, and the hard switches close by a level once the bases are low.
+     - Rows npn_vce_wake and npn_veb_reverse over the part of the wakeup run after PD rises, and the case of PD rising 15 ns after it fell, at tt and slow_cold.
+     - open. The entry sequence and the wakeup bench are not built.
+   * - W3
+     - In power-down with the LO running each quad unit's collector current swings from -39 uA to +40 uA at 3.3 V VCE with a mean of 0.2 uA, so an instantaneous 10 uA test reports 3.3 V for any design.
+     - serious
+     - VCE counts where the collector current averaged over the LO period that holds the time point exceeds 10 uA a unit.
+     - Test of the conduction rule on a synthetic +-40 uA wave at 19 GHz, which must not count with a 0.2 uA mean and must count with a 15 uA mean.
+     - open. The wakeup measurement is not written.
+   * - W4
+     - In power-down the quad bases still carry the LO through the couplers, between -0.14 V and +0.50 V 2 ns to 6 ns after PD rose, so a 10 mV end test on instantaneous values fails at every corner.
+     - serious
+     - The end point is judged on base voltages averaged over each LO period.
+     - Test of the end point on a base swinging +-0.2 V at 19 GHz around its power-down value, which must be reached, then the wakeup bench at every corner.
+     - open. The wakeup measurement is not written.
+   * - W5
+     - Node A carries 68 fF before wiring with a 1 ns precharge follower (HBTs and switches 34 fF, follower 21 fF, coupler bottom plate 13 fF). With 24 fF of bottom plate and wiring on top, S11 at 20.5 GHz is -10.5 dB at slow_hot.
+     - minor
+     - The follower is sized for a 2 ns precharge, node A is budgeted at 75 fF before wiring, and the RF core derives the Rin window again and keeps S11 at least 1 dB under its limit at every corner on the schematic.
+     - Row s11 of the sparam bench on the schematic at every corner, with the switches and the follower on node A as kit devices held off.
+     - open. The RF core and its sparam bench are not built.

@@ -8,7 +8,7 @@ On a fresh machine, from the project's root:
 
 ```
 make          # build every layout and netlist into build/ and sign off what exists
-make check    # everything CI runs: the tests, the build and every signoff run
+make check    # everything CI runs: the tests, the build, every signoff run and the wiring agreement
 ```
 
 `make` creates a Python environment in `.venv/` with the packages of `pyproject.toml`.
@@ -34,6 +34,8 @@ Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOF
 | `blocks/micromixer/` | the micromixer's description |
 | `studies/` | study decks and their Makefiles |
 | `tests/` | pytest tests |
-| `docs/` | the cell datasheet, cell pictures, the design-review table and study reports |
+| `doc/` | the cell datasheet, cell pictures, the design-review table `doc/design_review.rst` and study reports |
 
-The cells, their ports and their signed-off figures are in `docs/primitives.md`.
+The cells, their ports and their signed-off figures are in `doc/primitives.md`.
+
+`make check` ends by summing the wiring capacitance of each netlist that `signoff run signoff/primitives.toml` has just extracted, as `doc/cells/wiring.md` does, and fails unless every total equals that run's `wiring_fF` figure within the relative `TOLERANCE` of `pismo/measure/wiring.py`. It fails too when a netlist, the report or a figure is missing or can't be read.

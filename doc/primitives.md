@@ -46,7 +46,7 @@ A pair of one unit a side has no common centroid, so `pair(units=1)` draws AB an
 
 ## Wiring
 
-Each row has its collector tracks above it and its base tracks below it on Metal2, with a substrate track on both sides of each group, so that every signal track has one signal neighbour and one substrate neighbour. Odd rows take the nets in reverse order. `docs/cells/wiring.md` gives the wiring capacitance of every port and the imbalance of each differential pair of ports, from the extracted netlists of `signoff run signoff/primitives.toml`. No pair differs by more than 3.2 % there.
+Each row has its collector tracks above it and its base tracks below it on Metal2, with a substrate track on both sides of each group, so that every signal track has one signal neighbour and one substrate neighbour. Odd rows take the nets in reverse order. `doc/cells/wiring.md` gives the wiring capacitance of every port and the imbalance of each differential pair of ports, from the extracted netlists of `signoff run signoff/primitives.toml`. No pair differs by more than 3.2 % there.
 
 Dummies have collector, base and emitter joined on Metal1 and tied to SUB, so they are off and load no signal net.
 
