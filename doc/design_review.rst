@@ -8,7 +8,7 @@ The review of the wake-up revision judged each of its findings serious or minor,
 - **serious**: in the block as planned, the case breaks a binding row or a device rating, keeps a binding row from being judged, or lets a check pass a block that fails one.
 - **minor**: the case moves a budget, a study or the reach of a check, and no binding row or rating is broken by it.
 
-The runs behind R2 to R4 are in ``doc/studies/review-cases.md``, made by ``make -C studies/review-cases all`` on schematic stand-ins at one corner each. R1 was judged from the plan alone. No W row has been run by the project yet.
+The runs behind R2 to R4 are in ``doc/studies/review-cases.md``, made by ``make -C studies/review-cases all`` on schematic stand-ins at one corner each. The IIP3 study's runs are in ``doc/studies/iip3.md``, made by ``make -C studies/iip3 all`` on the stack with kit devices and an ideal reference at five corners and two supplies. R1 was judged from the plan alone. No W row has been run by the project yet.
 
 First review
 ------------
@@ -27,8 +27,8 @@ First review
      - During wake-up only the quad device and Q2 carry current between RL and RE2. At 100 uA the resistive drops are about 40 mV, so one VCE is at least 1.63 V at 3.3 V.
      - serious
      - The cascode QC2 puts three junction devices in every collector path, with its base up before IZ is released. R3 shows that this alone is not enough, and W1 and W2 add the wake level and the sequenced entry.
-     - Row npn_vce_wake of the wakeup bench, on the schematic at every corner and then on the extracted block.
-     - open. The block and its wakeup bench are not built.
+     - The IIP3 study's DC run for the running state, then row npn_vce_wake of the wakeup bench, on the schematic at every corner and then on the extracted block.
+     - open. In the running state the study holds every VCE of the stack at or under 1.14 V at 3.0 V and 3.3 V in five corners. The wake-up case waits for the block and its wakeup bench.
    * - DR2
      - PD at VCC on an sg13_lv gate gives 3.3 V against 1.65 V, and an lv PMOS feeding IZ sees 3.3 V in power-down against a BVDSS of 2.2 V. Nothing scanned MOS voltages.
      - serious
@@ -58,25 +58,25 @@ First review
      - minor
      - The IIP3 study predicts the fault with its sign and its large-signal headroom at every corner, for the bias side and the signal side of the loop. A miss is recorded only from the simulated fault entry.
      - The fault prediction of the IIP3 study, then the fault entry translinear_half_area.
-     - open. The study and the block are not built.
+     - open. The study predicts +23 % in Iq and +0.5 dB of gain for the bias side, -21 % in I1 and -0.2 dB for the signal side, and neither failing the gain row. The fault entry, which will plant the signal side, is not built.
    * - DR7
      - At fast_hot a PTAT current on bcs rppd is 1.45 times its tt value. With Iq of 1.5 mA and S/B of 1.5 the total passes 5.8 mA before the reference, against 6 mA.
      - serious
      - S/B of 3 or more, an IZ mirror of 1:4 or more, and Iq near 1.3 mA at 27 C, budgeted as Iq (2 + B/S) at fast_hot plus the reference and the LO bias.
      - The operating point of the IIP3 study at fast_hot, then row supply_current of the twotone bench.
-     - open. The study and the twotone bench are not built.
+     - open. The study's DC run draws 4.85 mA at fast_hot with ideal reference copies. The twotone bench is not built.
    * - DR8
      - At -30 dBm a design near +11 dBm puts IM3 about 83 dB below a 20 mV IF tone, near 1.4 uV. The 20 dB floor rule then needs a floor near 0.1 uV, below ngspice's default vntol, so the IIP3 row could not be judged.
      - serious
      - Tones at -25 dBm, reltol and vntol set in the configuration, the 3:1 slope checked once in the study, and one extracted run timed before the CI budget is set.
      - The two-tone measurement with its floor rule and its tests, the slope check of the IIP3 study, then row iip3 of the twotone bench.
-     - open. The measurement and the study are not written.
+     - open. The measurement and its tests are written. The study's RF stage gives an IM3 slope of 3.02 dB per dB and IM3 55 dB or more over the floor at reltol 1e-6. The twotone bench is not built.
    * - DR9
      - A 1 pF coupler is -j7.8 ohm at 20.5 GHz. With 80 fF on node A, S11 is -9.9 dB, and no Rin does better than -10.2 dB.
      - serious
      - The coupler is at least 2 pF and Rin is centred in its window. W5 widens node A's budget to 75 fF before wiring, and the window is derived again for it.
      - The S11 window of the IIP3 study's operating point, then row s11 of the sparam bench.
-     - open. The study and the sparam bench are not built.
+     - open. With 75 fF on node A the study's AC run gives -11.33 dB or less at every corner. With 24 fF of wiring on top it gives -9.40 dB, 0.60 dB over the limit, so node A must stay under 96 fF after extraction. The sparam bench is not built.
    * - DR10
      - signoff fails a figure that meets a lone max only by being negative, so S11 of -14 dB against max -10 fails.
      - serious
@@ -88,7 +88,7 @@ First review
      - serious
      - Separate cascode biases for the collectors of Q1 and Q2. R2 adds the corner slow_cold.
      - The IIP3 study's DC run of every node of the stack at 3.0 V and 3.3 V, then row npn_vce of the twotone bench at every corner.
-     - open. The study and the twotone bench are not built.
+     - open. In the study's DC run separate VCAS and VLO stacks hold Q1's VCB at +8 mV or more at LO balance and every VCE at or under 1.14 V in five corners. The twotone bench is not built.
 
 Second review
 -------------

@@ -28,11 +28,11 @@ Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOF
 
 | path | holds |
 |---|---|
-| `pismo/` | the library: kit data, the cell type, the npn13G2 array, pair, quad and guard-ring generators, pictures |
+| `pismo/` | the library: kit data, the cell type, the npn13G2 array, pair, quad and guard-ring generators, pictures, the closed-form IIP3 model (`pismo/theory`) and the measurements (`pismo/measure`) |
 | `cells/` | the subcircuits that the generators write, committed and compared with each build |
 | `signoff/` | `primitives.toml`, `micromixer.toml`, the locked limits and `pending` |
 | `blocks/micromixer/` | the micromixer's description |
-| `studies/` | study decks and their Makefiles |
+| `studies/` | study decks and their Makefiles, the IIP3 study in `studies/iip3` with its report `doc/studies/iip3.md` |
 | `tests/` | pytest tests |
 | `doc/` | the cell datasheet, cell pictures, the design-review table `doc/design_review.rst` and study reports |
 
