@@ -2,7 +2,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build signoff test check wiring-agreement pictures wiring pending clean
+.PHONY: all build signoff test check rules wiring-agreement pictures wiring pending clean
 
 all: signoff
 
@@ -31,7 +31,12 @@ pending:
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-check: test wiring-agreement
+check: test rules wiring-agreement
+
+# OWN LAYOUT MEASUREMENTS
+# LU.b, wide-metal spacing and the guard rings on every built cell, beside the kit's deck.
+rules: build
+	$(PYTHON) -m pismo.rules build/gds/*.gds
 
 # WIRING AGREEMENT
 # Our sum of each netlist that the sign-off run has just extracted must equal that run's wiring figure.

@@ -33,8 +33,8 @@ First review
      - PD at VCC on an sg13_lv gate gives 3.3 V against 1.65 V, and an lv PMOS feeding IZ sees 3.3 V in power-down against a BVDSS of 2.2 V. Nothing scanned MOS voltages.
      - serious
      - The MOS mirror gets sg13_hv variants, PD drives only thick-oxide gates, lv devices sit under cascodes, and the supply stops at 3.3 V.
-     - Rows lv_mos_voltage and hv_mos_voltage of the wakeup bench, and the sg13_hv cells of the MOS mirror in ``signoff/primitives.toml``.
-     - open. The MOS mirror, the block and its wakeup bench are not built.
+     - Rows lv_mos_voltage and hv_mos_voltage of the wakeup bench, and the sg13_hv variants of the MOS mirror generator.
+     - open. The MOS mirror generator draws sg13_hv NMOS and PMOS mirrors under one thick-oxide marker, and sg13_hv PMOS and cascoded trial mirrors passed DRC and LVS in a trial run. Only the sg13_lv NMOS mirror_mos is a catalogue cell, and the block and its wakeup bench are not built.
    * - DR3
      - On PD rising the quad bases are pulled to 0 V while the quad emitter node floats near 1.5 V to 2 V, so the reverse VEB passes the 1.0 V BVEBO.
      - serious
@@ -52,7 +52,7 @@ First review
      - minor
      - The fault guard_ring_removed names our own guard-ring check, which reads the guarded groups from the floorplan. Our LU.b script is tested on an sg13_lv NMOS group, which has no tie of its own.
      - Our guard-ring check with the fault guard_ring_removed, and the LU.b script's tests. ``tests/test_rings.py`` already shows every drawn ring closed and a ring with one side removed open.
-     - open. The checks and the fault are not written.
+     - open. ``make rules`` runs our LU.b, wide-metal and guard-ring measurements on every built cell in CI. ``tests/test_latchup.py`` fails an sg13_lv NMOS group with no tie and passes an npn13G2 whose built-in ring is the only tie, and ``tests/test_guard.py`` fails every catalogue cell with its ring deleted. The block fault guard_ring_removed waits for the block.
    * - DR6
      - Halving the loop's bias devices raises Iq up to 2 times, Rin falls to about 46 ohm and the small-signal gain rises by about 0.8 dB, so the minimum-gain row cannot fail through that path.
      - minor

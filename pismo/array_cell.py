@@ -26,11 +26,14 @@ def build(name, rows, devices, ports, rings, names=None, dummies=True):
     array = Array(drawing, rows, devices, dummies).draw()
 
     around = array.bbox()
+    group = [round(value, 3) for value in (around.left, around.bottom, around.right, around.top)]
     pins = []
     drawn = []
+    guarded = []
     for kind in rings:
         ring = draw_ring(drawing, kind, around)
         drawn.append(ring)
+        guarded.append({"group": name, "box": group, "kind": kind})
         around = bounds(ring)
     substrate_ring = drawn[0]
 
@@ -55,7 +58,7 @@ def build(name, rows, devices, ports, rings, names=None, dummies=True):
     drawing.box(kit.BOUNDARY, outline.left, outline.bottom, outline.right, outline.top)
 
     text = subcircuit(name, ports, array.units, names or {})
-    return Cell(name, layout, top, pins, text, {"rows": array.rows, "rings": list(rings)})
+    return Cell(name, layout, top, pins, text, {"rows": array.rows, "rings": list(rings), "guarded": guarded})
 
 
 def subcircuit(name, ports, units, names):

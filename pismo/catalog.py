@@ -1,5 +1,9 @@
+from .coupler import coupler
+from .hbt_mirror import hbt_mirror
+from .mos_mirror import mos_mirror
 from .pair import pair
 from .quad import quad
+from .resistor import resistor
 from .unit import npn_unit
 
 CELLS = {
@@ -10,4 +14,9 @@ CELLS = {
     "pair_npn4": lambda: pair(units=4, name="pair_npn4"),
     "quad_npn": lambda: quad(units=2, pattern="ABCD/DCBA", rings=("p", "n"), name="quad_npn"),
     "quad_npn4": lambda: quad(units=4, name="quad_npn4"),
+    "mirror_hbt": lambda: hbt_mirror(6, 6, name="mirror_hbt"),
+    "mirror_mos": lambda: mos_mirror(device="sg13_lv_nmos", input_fingers=4, output_fingers=4, width=6.0, length=3.0,
+                                     name="mirror_mos"),
+    "resistor_rppd": lambda: resistor(330, width=2, name="resistor_rppd"),
+    "coupler_cmim": lambda: coupler(2e-12, bottom="PLUS", name="coupler_cmim"),
 }

@@ -8,6 +8,13 @@ from pismo.catalog import CELLS
 
 METAL_NUMBERS = {metal[0] for metal in kit.METALS}
 
+# CELL KINDS
+NPN_ARRAYS = ["npn_unit", "pair_npn", "pair_npn1", "pair_npn3", "pair_npn4", "quad_npn", "quad_npn4", "mirror_hbt"]
+KIT_PCELLS = ["resistor_rppd", "coupler_cmim", "mirror_mos"]
+
+# Terminal of each device's substrate or body, counted from the instance name.
+BODY_TERMINAL = {"npn13G2": 4, "rppd": 3, "sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4}
+
 
 def labels(path, name):
     layout = db.Layout()
@@ -40,7 +47,11 @@ def test_every_port_has_a_pin_on_metal(built, name):
         assert port in found, f"{name}: port {port} has no labelled pin on metal"
 
 
-@pytest.mark.parametrize("name", list(CELLS))
+def test_every_cell_has_a_kind():
+    assert sorted(NPN_ARRAYS + KIT_PCELLS) == sorted(CELLS)
+
+
+@pytest.mark.parametrize("name", NPN_ARRAYS)
 def test_device_count_is_units_plus_dummies(built, name):
     cell, path = built[name]
     layout, top, _ = labels(path, name)
@@ -60,19 +71,34 @@ def test_subcircuit_repeats_instances(built, name):
         assert not re.search(r"\bm\s*=", line, re.IGNORECASE), line
 
 
-@pytest.mark.parametrize("name", list(CELLS))
-def test_dummies_are_shorted_to_substrate(built, name):
-    cell, _ = built[name]
+def ring_net(cell):
+    # The MOS mirror's ring is its source rail, every other cell's is the substrate.
+    return "SUB" if "SUB" in ports(cell.subcircuit) else "S"
+
+
+def device_lines(cell):
     for line in cell.subcircuit.splitlines():
-        if line.startswith("XDUMMY"):
-            assert line.split()[1:5] == ["SUB"] * 4
+        if line.startswith("X"):
+            words = line.split()
+            model = next(word for word in words[1:] if not re.match(r"^[A-Z_0-9]+$", word))
+            yield words, model
+
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_dummies_are_shorted_to_the_ring_net(built, name):
+    cell, _ = built[name]
+    rail = ring_net(cell)
+    for words, model in device_lines(cell):
+        if words[0].startswith("XDUMMY"):
+            assert words[1:BODY_TERMINAL[model] + 1] == [rail] * BODY_TERMINAL[model]
 
 
 def test_substrate_terminal_of_every_device_is_the_ring_pin(built):
     for cell, _ in built.values():
-        for line in cell.subcircuit.splitlines():
-            if line.startswith("X"):
-                assert line.split()[4] == "SUB"
+        rail = ring_net(cell)
+        for words, model in device_lines(cell):
+            if model in BODY_TERMINAL:
+                assert words[BODY_TERMINAL[model]] == rail, " ".join(words)
 
 
 def test_quad_collectors_cross(built):

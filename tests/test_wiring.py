@@ -44,6 +44,9 @@ def test_imbalance_of_a_missing_net_fails():
     (".subckt s A\nC1 A B 1.2.3\n.ends s\n", "not a capacitance"),
     (".subckt s A\nC1 A B -1f\n.ends s\n", "negative"),
     (".subckt s A\nR1 A B 10\n.ends s\n", "unread line"),
+    (".subckt s A\nRfloat0 n 0 9.9e11\n.ends s\n", "floating-net tie"),
+    (".subckt s A\nRfloat0 n A 1e15\n.ends s\n", "floating-net tie"),
+    (".subckt s A\nRfloat0 n 0 big\n.ends s\n", "not a resistance"),
     (".subckt s A\nC1 A B 1f\n", "no .ends"),
     ("C1 A B 1f\n", "outside the subcircuit"),
     ("* nothing\n", "no .subckt"),
@@ -185,3 +188,10 @@ def test_the_command_takes_netlists_or_a_run(arguments):
     result = subprocess.run([sys.executable, "-m", "pismo.measure.wiring", *arguments], capture_output=True, text=True)
     assert result.returncode == 2
     assert "either extracted netlists or --against" in result.stderr
+
+
+def test_floating_net_tie_carries_no_wiring(tmp_path):
+    # Magic's tie of a floating net: 1e15 ohm to ground, read past, while its capacitors still count.
+    path = tmp_path / "tie.spice"
+    path.write_text(".subckt s A B\nCw0 A n 2f\nCw1 B n 3f\nRfloat0 n 0 1e15\n.ends s\n")
+    assert totals(read(path)) == pytest.approx({"A": 2e-15, "B": 3e-15, "n": 5e-15})

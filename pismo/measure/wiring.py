@@ -10,6 +10,9 @@ SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)(?:f)?$", re.IGNORECASE)
 
 
+FLOATING_OHMS = 1e12
+
+
 class NetlistError(ValueError):
     pass
 
@@ -30,6 +33,13 @@ def value(text, where):
     if number < 0:
         raise NetlistError(f"{where}: negative capacitance {text}")
     return number
+
+
+def resistance(text, where):
+    try:
+        return float(text)
+    except ValueError:
+        raise NetlistError(f"{where}: {text!r} is not a resistance") from None
 
 
 def read(path):
@@ -60,6 +70,11 @@ def read(path):
             found.capacitors.append((words[1], words[2], value(words[3], where)))
         elif head.startswith("x"):
             found.devices += 1
+        elif head.startswith("rfloat"):
+            # Magic ties a floating net to ground through a resistor of 1e15 ohm, which carries no wiring.
+            if len(words) != 4 or words[2] != "0" or resistance(words[3], where) < FLOATING_OHMS:
+                raise NetlistError(f"{where}: a floating-net tie needs a net, ground and at least "
+                                   f"{FLOATING_OHMS:g} ohm: {line.strip()!r}")
         else:
             raise NetlistError(f"{where}: unread line {line.strip()!r}")
     if found is None:

@@ -1,0 +1,242 @@
+import math
+import re
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from . import kit
+from .array_cell import ring_pin
+from .cell import Cell, Pin
+from .draw import Drawing
+from .errors import ParameterError, whole_number
+from .pcell import kit_pcell, number_text
+from .ring import bounds, draw_ring
+
+GRID = 0.005
+RING_GRID = 0.01
+LEAST_OHMS = 20.0
+MOST_OHMS = 20e3
+SEGMENT_GAP = 1.0
+TERMINAL_REACH = 1.0
+SUBSTRATE = "SUB"
+PORTS = ["PLUS", "MINUS", SUBSTRATE]
+
+# KIT LIMITS
+# rppd_minW, rppd_minL and rppd_maxL of the PCell in um, and the poly current limit rppdG2_ipspec in mA per um of width.
+
+LEAST_WIDTH = 0.5
+LEAST_LENGTH = 0.5
+MOST_LENGTH = 1000.0
+RPPD_MA_PER_UM = 1.2
+
+
+# RPPD MODEL
+
+@dataclass
+class RppdModel:
+    sheet: float
+    end: float
+    widening: float
+
+    def ohms(self, width, length):
+        return self.sheet * length / (width + self.widening) + 2 * self.end / width
+
+    def length(self, ohms, width):
+        return (ohms - 2 * self.end / width) * (width + self.widening) / self.sheet
+
+
+def model_text(path):
+    if not path.is_file():
+        raise kit.KitError(f"kit: the model file {path} is missing")
+    return path.read_text(errors="replace")
+
+
+def parameter(text, name, where):
+    found = re.search(rf"(?im)^[+.\w \t]*?\b{name}\s*=\s*(\S+)", text)
+    try:
+        return float(found[1])
+    except (TypeError, ValueError):
+        raise kit.KitError(f"kit: {where} gives no number for {name}") from None
+
+
+def rppd_model(name=kit.KIT):
+    models = kit.kit_root(name) / "libs.tech" / "ngspice" / "models"
+    return read_rppd(model_text(models / "cornerRES.lib"), model_text(models / "resistors_mod.lib"))
+
+
+def read_rppd(corners, resistors):
+    typical = re.search(r"(?ims)^\.lib\s+res_typ\s*$(.*?)^\.endl", corners)
+    if not typical:
+        raise kit.KitError("kit: cornerRES.lib has no res_typ section")
+    body = re.search(r"(?ims)^\.subckt\s+rppd\b(.*?)^\.ends", resistors)
+    if not body:
+        raise kit.KitError("kit: resistors_mod.lib has no rppd subcircuit")
+    widening = re.search(r"(?im)\bweff\s*=\s*w\s*\+\s*([0-9.eE+-]+)", body[1])
+    if not widening:
+        raise kit.KitError("kit: the rppd subcircuit gives no weff")
+    # The subcircuit widens w by weff, and r3_cmc widens it again by xw, which it reads in um.
+    return RppdModel(sheet=parameter(typical[1], "rsh_rppd", "res_typ"),
+                     end=parameter(body[1], "rzspec", "the rppd subcircuit") * 1e6,
+                     widening=float(widening[1]) * 1e6 + parameter(body[1], "xw", "the rppd model"))
+
+
+# PARAMETERS
+
+def check_value(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParameterError("value", f"must be a resistance in ohm, got {value!r}")
+    if not LEAST_OHMS <= value <= MOST_OHMS:
+        raise ParameterError("value", f"must lie from {LEAST_OHMS:g} to {MOST_OHMS:g} ohm, got {value:g}")
+    return float(value)
+
+
+def check_width(width):
+    if isinstance(width, bool) or not isinstance(width, (int, float)):
+        raise ParameterError("width", f"must be a width in um, got {width!r}")
+    if width < LEAST_WIDTH:
+        raise ParameterError("width", f"must be at least {LEAST_WIDTH} um, got {width}")
+    if abs(width / GRID - round(width / GRID)) > 1e-6:
+        raise ParameterError("width", f"must lie on the {GRID} um grid, got {width}")
+    return round(round(width / GRID) * GRID, 3)
+
+
+def segment_length(model, value, width, segments, connection):
+    ohms = value / segments if connection == "series" else value * segments
+    length = round(round(model.length(ohms, width) / GRID) * GRID, 3)
+    if LEAST_LENGTH <= length <= MOST_LENGTH:
+        return length
+    blame = "segments" if segments > 1 else "width"
+    raise ParameterError(blame, f"{segments} {connection} segment(s) of {width:g} um for {value:g} ohm need bodies "
+                                f"{model.length(ohms, width):.3f} um long, outside {LEAST_LENGTH} to {MOST_LENGTH} um")
+
+
+# GENERATOR
+
+def resistor(value, width=2.0, segments=1, connection="series", name="resistor_rppd"):
+    value = check_value(value)
+    width = check_width(width)
+    segments = whole_number("segments", segments)
+    if connection not in ("series", "parallel"):
+        raise ParameterError("connection", f"must be 'series' or 'parallel', got {connection!r}")
+    model = rppd_model()
+    length = segment_length(model, value, width, segments, connection)
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    drawing = Drawing(layout, top)
+    body = kit_pcell(layout, "rppd", {"w": f"{number_text(width)}u", "l": f"{number_text(length)}u", "b": 0})
+    heads = head_boxes(layout, body, length)
+
+    pitch = width + SEGMENT_GAP
+    for index in range(segments):
+        top.insert(db.DCellInstArray(body.cell_index(), db.DTrans(index * pitch, 0)))
+
+    # TERMINALS
+    # Each end gets a Metal1 terminal reaching out from the kit's contact head.
+    ends = {}
+    for index in range(segments):
+        for side, head in heads.items():
+            shifted = head.moved(index * pitch, 0)
+            if side == "bottom":
+                ends[index, side] = db.DBox(shifted.left, shifted.bottom - TERMINAL_REACH, shifted.right, shifted.top)
+            else:
+                ends[index, side] = db.DBox(shifted.left, shifted.bottom, shifted.right, shifted.top + TERMINAL_REACH)
+            drawing.box(kit.METAL1, *box_corners(ends[index, side]))
+
+    # SEGMENT WIRING
+    if connection == "parallel":
+        plus_box = join(drawing, [ends[index, "bottom"] for index in range(segments)])
+        minus_box = join(drawing, [ends[index, "top"] for index in range(segments)])
+    else:
+        for index in range(segments - 1):
+            side = "top" if index % 2 == 0 else "bottom"
+            join(drawing, [ends[index, side], ends[index + 1, side]])
+        plus_box = ends[0, "bottom"]
+        minus_box = ends[segments - 1, "top" if segments % 2 else "bottom"]
+
+    around = ring_box(top.dbbox())
+    ring = draw_ring(drawing, "p", around)
+
+    # PINS
+    pins = [terminal_pin(drawing, "PLUS", plus_box), terminal_pin(drawing, "MINUS", minus_box)]
+    pins.append(ring_pin(drawing, ring, SUBSTRATE))
+    drawing.box(kit.BOUNDARY, *box_corners(bounds(ring)))
+
+    properties = {
+        "value": value,
+        "width": width,
+        "length": length,
+        "segments": segments,
+        "connection": connection,
+        "model_ohms": model_ohms(model, width, length, segments, connection),
+        "current_limit_ma": RPPD_MA_PER_UM * width * (segments if connection == "parallel" else 1),
+        "rings": ["p"],
+        "guarded": [{"group": name, "box": [around.left, around.bottom, around.right, around.top], "kind": "p"}],
+    }
+    text = subcircuit(name, width, length, segments, connection)
+    return Cell(name, layout, top, pins, text, properties)
+
+
+def model_ohms(model, width, length, segments, connection):
+    one = model.ohms(width, length)
+    return one * segments if connection == "series" else one / segments
+
+
+def head_boxes(layout, body, length):
+    metal = db.Region(body.begin_shapes_rec(layout.layer(*kit.METAL1))).merged()
+    heads = {}
+    for polygon in metal.each():
+        box = polygon.bbox().to_dtype(layout.dbu)
+        if box.top <= 0:
+            heads["bottom"] = box
+        elif box.bottom >= length:
+            heads["top"] = box
+    if len(heads) != 2 or metal.count() != 2:
+        raise kit.KitError("kit: the rppd PCell did not draw one Metal1 contact head at each end")
+    return heads
+
+
+def ring_box(box):
+    # The ring's contacts are centred on its sides, so its sides must be whole multiples of 10 nm to keep them on the 5 nm grid.
+    def down(value):
+        return math.floor(value / RING_GRID + 1e-6) * RING_GRID
+
+    def up(value):
+        return math.ceil(value / RING_GRID - 1e-6) * RING_GRID
+
+    return db.DBox(round(down(box.left), 3), round(down(box.bottom), 3), round(up(box.right), 3), round(up(box.top), 3))
+
+
+def box_corners(box):
+    return box.left, box.bottom, box.right, box.top
+
+
+def join(drawing, boxes):
+    span = db.DBox()
+    for box in boxes:
+        span += box
+    drawing.box(kit.METAL1, *box_corners(span))
+    return span
+
+
+def terminal_pin(drawing, name, box):
+    drawing.label(kit.METAL1, name, box)
+    return Pin(name, kit.METAL1, box)
+
+
+# SUBCIRCUIT
+
+def subcircuit(name, width, length, segments, connection):
+    lines = [f"* {name}, written by pismo from the generator's parameters, not from the layout",
+             f".subckt {name} {' '.join(PORTS)}"]
+    size = f"w={number_text(width)}u l={number_text(length)}u"
+    for index in range(segments):
+        if connection == "parallel":
+            plus, minus = "PLUS", "MINUS"
+        else:
+            plus = "PLUS" if index == 0 else f"JOINT{index}"
+            minus = "MINUS" if index == segments - 1 else f"JOINT{index + 1}"
+        lines.append(f"XR{index + 1} {plus} {minus} {SUBSTRATE} rppd {size}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"

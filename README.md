@@ -28,14 +28,15 @@ Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOF
 
 | path | holds |
 |---|---|
-| `pismo/` | the library: kit data, the cell type, the npn13G2 array, pair, quad and guard-ring generators, pictures, the closed-form IIP3 model (`pismo/theory`) and the measurements (`pismo/measure`) |
+| `pismo/` | the library: kit data, the cell type, the npn13G2 array, pair, quad, HBT and MOS mirror, rppd resistor, cap_cmim coupler and guard-ring generators, pictures, the closed-form IIP3 model (`pismo/theory`), the measurements (`pismo/measure`) and our own layout rules (`pismo/rules`) |
 | `cells/` | the subcircuits that the generators write, committed and compared with each build |
 | `signoff/` | `primitives.toml`, `micromixer.toml`, the locked limits and `pending` |
 | `blocks/micromixer/` | the micromixer's description |
+| `benches/` | ngspice decks of the primitives' rows |
 | `studies/` | study decks and their Makefiles, the IIP3 study in `studies/iip3` with its report `doc/studies/iip3.md` |
 | `tests/` | pytest tests |
 | `doc/` | the cell datasheet, cell pictures, the design-review table `doc/design_review.rst` and study reports |
 
 The cells, their ports and their signed-off figures are in `doc/primitives.md`.
 
-`make check` ends by summing the wiring capacitance of each netlist that `signoff run signoff/primitives.toml` has just extracted, as `doc/cells/wiring.md` does, and fails unless every total equals that run's `wiring_fF` figure within the relative `TOLERANCE` of `pismo/measure/wiring.py`. It fails too when a netlist, the report or a figure is missing or can't be read.
+`make check` also runs `make rules`, our own LU.b, wide-metal spacing and guard-ring measurements (`python -m pismo.rules`) on every built GDS, which fail on a violation and on anything they cannot decide. It ends by summing the wiring capacitance of each netlist that `signoff run signoff/primitives.toml` has just extracted, as `doc/cells/wiring.md` does, and fails unless every total equals that run's `wiring_fF` figure within the relative `TOLERANCE` of `pismo/measure/wiring.py`. It fails too when a netlist, the report or a figure is missing or can't be read.

@@ -1,4 +1,4 @@
-# npn13G2 primitives
+# Primitives
 
 The first cells of the library are arrays of the kit's npn13G2 (Nx = 1, emitter 0.07 um by 0.9 um). The generators read the kit's cell from its primitive GDS at build time and place it on a 6.7 um pitch, so that the p+ rings of neighbouring units abut. Everything else is our own drawing: Metal1 stubs from each collector and base, Metal2 tracks above and below each row, Metal3 emitter tracks over the devices, Metal4 straps for nets on two rows, the guard rings and the pins. The subcircuit comes from the same parameters and never from the drawn geometry.
 
@@ -63,6 +63,72 @@ The limits follow the kit's process specification, section Maximum Current Densi
 | collector track | Metal2 1.0 um | 2 mA for all units of one net in one row |
 | base track | Metal2 0.5 um | 1 mA |
 
+## Mirrors, resistor and coupler
+
+The second set of cells wraps kit devices in our own wiring and rings. The HBT mirror uses the same npn13G2 arrays as the pairs. The MOS mirror, the resistor and the coupler place the kit's KLayout PCells (`pismo/pcell.py` loads the kit's library at build time) and write their subcircuits from the generator's parameters.
+
+| cell | generator | devices | ring | pictures |
+|---|---|---|---|---|
+| `mirror_hbt` | `hbt_mirror(6, 6)` | 6 + 6 npn13G2 units, pattern OIOIOIIOIOIO, a dummy at each end | p | [mirror_hbt](cells/mirror_hbt.png) |
+| `mirror_mos` | `mos_mirror(device="sg13_lv_nmos", input_fingers=4, output_fingers=4, width=6.0, length=3.0)` | 4 + 4 fingers of 6 um by 3 um, ABABBABA, a dummy at each end | p | [mirror_mos](cells/mirror_mos.png) |
+| `resistor_rppd` | `resistor(330, width=2)` | one rppd, w 2 um, l 2.285 um | p | [resistor_rppd](cells/resistor_rppd.png) |
+| `coupler_cmim` | `coupler(2e-12, bottom="PLUS")` | one cap_cmim, 36.46 um square | p | [coupler_cmim](cells/coupler_cmim.png) |
+
+The sample sizes are those of the micromixer: the loop's six-unit devices, the bias mirror's 100 uA, the 330 ohm load and the 2 pF RF coupler with its bottom plate on the pin side. The HBT mirror has six units a side because two units a side missed the 2 % row at fast_hot (2.61 % on the schematic), mostly from self-heating. The MOS mirror runs at 0.27 V overdrive, since at 0.2 V its ratio error reached the 5 % row at fast_cold.
+
+| cell | port | net |
+|---|---|---|
+| HBT mirror | IN | input collectors and the bases, or the helper's base with a helper |
+| HBT mirror | OUT | output collectors |
+| HBT mirror | E | the shared emitter |
+| HBT mirror | HELPER | the beta helper's collector, with `helper=True` |
+| MOS mirror | IN | input drains and the gates |
+| MOS mirror | OUT | output drains |
+| MOS mirror | S | sources, body and ring |
+| MOS mirror | CAS, DRAIN_IN, DRAIN_OUT | cascode gates and the drains under the cascode, with `cascode=True` |
+| resistor | PLUS, MINUS | the two ends, on Metal1 |
+| coupler | PLUS, MINUS | the plates, the bottom plate (Metal5) on the side that `bottom` names and the top plate on TopMetal1 |
+| HBT mirror, resistor, coupler | SUB | the substrate ring |
+
+- `hbt_mirror(input_units, output_units, degeneration=None, helper=False)` draws 1:1 up to 1:8 in units, common-centroid except for two odd counts, and in two rows when both counts are even and the total passes 12. A helper must sit on the row's axis. Emitter degeneration is not drawn yet, so any `degeneration` is refused.
+- `mos_mirror(device, input_fingers, output_fingers, width, length, cascode=False)` takes sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos or sg13_hv_pmos. Each finger is its own diffusion and its own instance, so odd counts such as 1:3 build. The sg13_hv variants sit under one thick-oxide marker, and PMOS mirrors get an n-well tie ring.
+- `resistor(value, width=2.0, segments=1, connection="series")` sizes each body from the kit's rppd model, R = 260 l/(w + 0.012) + 70/w ohm with lengths in um at tt, and takes 20 ohm to 20 kohm as one body or as equal segments in series or parallel.
+- `coupler(value, bottom="MINUS", plates=1)` sizes square plates from the cap_cmim area and perimeter coefficients, 50 fF to 4 pF, as one plate or an array of equal plates.
+
+Each generator refuses a bad value with a `ParameterError` that names the parameter.
+
+## Benches
+
+The decks in `benches/primitives` print the figures of the locked rows on the extracted cells. The figures below are from `signoff run signoff/primitives.toml` as run by `make check`.
+
+| row | bench | cell | condition | worst | where | limit |
+|---|---|---|---|---|---|---|
+| hbt_mirror_ratio | mirror | mirror_hbt | 1 mA in, OUT at 1.0 V | 1.34 % | fast_hot | 2 % |
+| mos_mirror_ratio | mirror | mirror_mos | 100 uA in, OUT at 0.6 V | 3.75 % | fast_cold | 5 % |
+| rppd_value | resistor | resistor_rppd | DC, against 330 ohm | 0.084 % | tt | 1 % |
+| cmim_value | coupler | coupler_cmim | AC, against 2 pF | 0.150 % | tt | 2 % |
+| pair_offset (stretch) | pair | pair_npn | 0.5 mA a side, 30 mismatch samples, 3 sigma | -11.96 mV and +8.73 mV | tt | 10 mV |
+
+Each figure is compared once with a hand calculation in the tests.
+
+- The HBT mirror error against (1 + (1.0 V - VBE)/VA)/(1 + 2/beta) - 1 with beta and VA of one unit at 1/6 mA from ngspice, 0.922 % against 0.919 %.
+- The MOS mirror error against gds/Id (0.6 V - VGS) of one finger, 2.49 % against 2.31 %.
+- The rppd value against 260 x 2.285/2.012 + 35 = 330.28 ohm.
+- The MIM value against 1.5 fF/um2 x 36.46^2 + 0.04 fF/um x 4 x 36.46 = 1999.8 fF, plus 3.2 fF of extracted wiring between the plates.
+- The pair offset of an uneven test pair (2 units against 1) against the VBE of one unit at 0.25 mA and 0.5 mA.
+
+The pair misses its stretch row on its negative side. signoff reads the signed offset as not measured, and judges only the upper bound when the figure is listed as printed, so the row stays in `signoff/pending` with its bounds.
+
+## Own layout measurements
+
+`make rules` runs `python -m pismo.rules` on every built GDS: LU.b, the wide-metal spacing rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR, and the guard-ring check. Each prints one line per file and rule with its worst margin and place, and the command fails on a violation and on anything it cannot decide.
+
+- LU.b derives N+ Activ, the wells and the substrate ties as the kit's deck does, so the npn13G2's built-in p+ ring counts as a tie. It takes the largest distance over every part of each N+ area to 0.01 um, never optimistic. It is stricter than the kit's deck, which flags only an N+ area wholly beyond 20 um.
+- The wide-metal rules find wide lines by shrinking and regrowing each metal, then measure every facing edge over a run longer than the rule's.
+- The guard-ring check reads the guarded groups from `build/floorplan/CELL.json`, which `pismo build` writes from each generator's own placement, and confirms from the GDS alone a closed ring of contacted tie Activ and Metal1 around each group's box.
+
+Every cell of the catalogue passes all three. The tightest margins are 17.89 um on LU.b (the npn13G2 collector, 2.11 um from its own ring) and 0.020 um on Mn.e (the quad's Metal3 emitter split).
+
 ## Sign-off figures
 
 From `signoff run signoff/primitives.toml` as run by `make check`, with DRC, LVS and extraction passing on every cell.
@@ -76,8 +142,13 @@ From `signoff run signoff/primitives.toml` as run by `make check`, with DRC, LVS
 | pair_npn4 | 1724.7 | 131.5 |
 | quad_npn | 2106.5 | 166.5 |
 | quad_npn4 | 2693.1 | 241.8 |
+| mirror_hbt | 1665.2 | 121.7 |
+| mirror_mos | 547.6 | 49.0 |
+| resistor_rppd | 36.2 | 2.0 |
+| coupler_cmim | 1766.6 | 23.9 |
 
 ## Not done yet
 
-- The pair bench for the stretch row pair_offset is not written, so no cell has been simulated and no mismatch has been run.
+- Only the sample sizes above are signed off. The sg13_hv, PMOS and cascoded MOS mirrors and the other resistor and coupler sizes passed DRC and LVS in trial runs only, and have no bench row.
+- Mismatch runs only on the pair. The mirror rows have no samples in the specification.
 - Wire resistance is not extracted, since the cells are extracted with capacitance only.

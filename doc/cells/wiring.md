@@ -2,6 +2,16 @@ Written by `python -m pismo.measure.wiring` from the extracted netlists of `sign
 
 | cell | port | wiring fF |
 |---|---|---|
+| coupler_cmim | PLUS | 18.35 |
+| coupler_cmim | MINUS | 8.67 |
+| coupler_cmim | SUB | 20.69 |
+| mirror_hbt | IN | 80.21 |
+| mirror_hbt | OUT | 38.85 |
+| mirror_hbt | E | 25.88 |
+| mirror_hbt | SUB | 98.43 |
+| mirror_mos | IN | 43.10 |
+| mirror_mos | OUT | 13.56 |
+| mirror_mos | S | 41.41 |
 | npn_unit | C | 3.47 |
 | npn_unit | B | 2.98 |
 | npn_unit | E | 2.35 |
@@ -45,6 +55,9 @@ Written by `python -m pismo.measure.wiring` from the extracted netlists of `sign
 | quad_npn4 | EA | 52.50 |
 | quad_npn4 | EB | 52.96 |
 | quad_npn4 | SUB | 146.89 |
+| resistor_rppd | PLUS | 0.66 |
+| resistor_rppd | MINUS | 0.66 |
+| resistor_rppd | SUB | 1.83 |
 
 | cell | ports | imbalance % |
 |---|---|---|
