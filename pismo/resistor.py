@@ -110,6 +110,15 @@ def segment_length(model, value, width, segments, connection):
                                 f"{model.length(ohms, width):.3f} um long, outside {LEAST_LENGTH} to {MOST_LENGTH} um")
 
 
+def parallel_fit(model, value, width):
+    # A value too low for one body of the least length takes the fewest parallel segments that are long enough.
+    segments = 1
+    while model.length(value * segments, width) < LEAST_LENGTH:
+        segments += 1
+    connection = "parallel" if segments > 1 else "series"
+    return segments, connection, segment_length(model, value, width, segments, connection)
+
+
 # GENERATOR
 
 def resistor(value, width=2.0, segments=1, connection="series", name="resistor_rppd"):
@@ -125,12 +134,48 @@ def resistor(value, width=2.0, segments=1, connection="series", name="resistor_r
     layout.dbu = 0.001
     top = layout.create_cell(name)
     drawing = Drawing(layout, top)
+    bodies = draw_bodies(drawing, width, length, segments, connection)
+
+    around = ring_box(top.dbbox())
+    ring = draw_ring(drawing, "p", around)
+
+    # PINS
+    pins = [terminal_pin(drawing, "PLUS", bodies.plus), terminal_pin(drawing, "MINUS", bodies.minus)]
+    pins.append(ring_pin(drawing, ring, SUBSTRATE))
+    drawing.box(kit.BOUNDARY, *box_corners(bounds(ring)))
+
+    properties = {
+        "value": value,
+        "width": width,
+        "length": length,
+        "segments": segments,
+        "connection": connection,
+        "model_ohms": model_ohms(model, width, length, segments, connection),
+        "current_limit_ma": RPPD_MA_PER_UM * width * (segments if connection == "parallel" else 1),
+        "rings": ["p"],
+        "guarded": [{"group": name, "box": [around.left, around.bottom, around.right, around.top], "kind": "p"}],
+    }
+    text = subcircuit(name, width, length, segments, connection)
+    return Cell(name, layout, top, pins, text, properties)
+
+
+# BODIES
+
+@dataclass
+class Bodies:
+    ends: dict
+    plus: db.DBox
+    minus: db.DBox
+
+
+def draw_bodies(drawing, width, length, segments, connection):
+    layout = drawing.layout
     body = kit_pcell(layout, "rppd", {"w": f"{number_text(width)}u", "l": f"{number_text(length)}u", "b": 0})
     heads = head_boxes(layout, body, length)
 
     pitch = width + SEGMENT_GAP
     for index in range(segments):
-        top.insert(db.DCellInstArray(body.cell_index(), db.DTrans(index * pitch, 0)))
+        drawing.cell.insert(db.DCellInstArray(body.cell_index(), db.DTrans(index * pitch, 0)))
 
     # TERMINALS
     # Each end gets a Metal1 terminal reaching out from the kit's contact head.
@@ -154,28 +199,7 @@ def resistor(value, width=2.0, segments=1, connection="series", name="resistor_r
             join(drawing, [ends[index, side], ends[index + 1, side]])
         plus_box = ends[0, "bottom"]
         minus_box = ends[segments - 1, "top" if segments % 2 else "bottom"]
-
-    around = ring_box(top.dbbox())
-    ring = draw_ring(drawing, "p", around)
-
-    # PINS
-    pins = [terminal_pin(drawing, "PLUS", plus_box), terminal_pin(drawing, "MINUS", minus_box)]
-    pins.append(ring_pin(drawing, ring, SUBSTRATE))
-    drawing.box(kit.BOUNDARY, *box_corners(bounds(ring)))
-
-    properties = {
-        "value": value,
-        "width": width,
-        "length": length,
-        "segments": segments,
-        "connection": connection,
-        "model_ohms": model_ohms(model, width, length, segments, connection),
-        "current_limit_ma": RPPD_MA_PER_UM * width * (segments if connection == "parallel" else 1),
-        "rings": ["p"],
-        "guarded": [{"group": name, "box": [around.left, around.bottom, around.right, around.top], "kind": "p"}],
-    }
-    text = subcircuit(name, width, length, segments, connection)
-    return Cell(name, layout, top, pins, text, properties)
+    return Bodies(ends, plus_box, minus_box)
 
 
 def model_ohms(model, width, length, segments, connection):
@@ -230,13 +254,19 @@ def terminal_pin(drawing, name, box):
 def subcircuit(name, width, length, segments, connection):
     lines = [f"* {name}, written by pismo from the generator's parameters, not from the layout",
              f".subckt {name} {' '.join(PORTS)}"]
-    size = f"w={number_text(width)}u l={number_text(length)}u"
-    for index in range(segments):
-        if connection == "parallel":
-            plus, minus = "PLUS", "MINUS"
-        else:
-            plus = "PLUS" if index == 0 else f"JOINT{index}"
-            minus = "MINUS" if index == segments - 1 else f"JOINT{index + 1}"
-        lines.append(f"XR{index + 1} {plus} {minus} {SUBSTRATE} rppd {size}")
+    lines += body_lines("R", "PLUS", "MINUS", width, length, segments, connection)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def body_lines(prefix, plus, minus, width, length, segments, connection, joint="JOINT"):
+    size = f"w={number_text(width)}u l={number_text(length)}u"
+    lines = []
+    for index in range(segments):
+        if connection == "parallel":
+            first, second = plus, minus
+        else:
+            first = plus if index == 0 else f"{joint}{index}"
+            second = minus if index == segments - 1 else f"{joint}{index + 1}"
+        lines.append(f"X{prefix}{index + 1} {first} {second} {SUBSTRATE} rppd {size}")
+    return lines

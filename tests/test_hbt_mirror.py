@@ -5,6 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from pismo import kit
@@ -54,23 +55,36 @@ def test_ratio_at_the_limits_builds(input_units, output_units):
     assert cell.properties["output_units"] == output_units
 
 
-@pytest.mark.parametrize("degeneration", [-1, -0.001, 0, "100", True])
+@pytest.mark.parametrize("degeneration", [-1, -0.001, 0, "100", True, math.nan, math.inf])
 def test_bad_degeneration_names_degeneration(degeneration):
     with pytest.raises(ParameterError) as error:
         hbt_mirror(2, 2, degeneration=degeneration)
     assert error.value.parameter == "degeneration"
 
 
-def test_degeneration_is_refused_until_drawn():
-    with pytest.raises(ParameterError, match="not drawn") as error:
-        hbt_mirror(2, 2, degeneration=100)
+# At 1:4 the output side takes a quarter of the degeneration, so 80 ohm is the least and gives it 20 ohm.
+@pytest.mark.parametrize("input_units, output_units, degeneration, side", [
+    (1, 4, 79.99, "OUT"),
+    (2, 2, 19.99, "IN"),
+    (1, 1, 20000.01, "IN"),
+    (2, 16, 20000.01, "IN"),
+])
+def test_degeneration_just_past_the_rppd_range_names_degeneration(input_units, output_units, degeneration, side):
+    with pytest.raises(ParameterError, match=f"the {side} side") as error:
+        hbt_mirror(input_units, output_units, degeneration=degeneration)
     assert error.value.parameter == "degeneration"
 
 
-@pytest.mark.parametrize("input_units, output_units", [(1, 2), (1, 8), (3, 6)])
-def test_helper_on_a_unit_at_the_axis_names_helper(input_units, output_units):
+@pytest.mark.parametrize("input_units, output_units, degeneration", [(1, 4, 80), (2, 2, 20), (1, 1, 20000)])
+def test_degeneration_at_the_rppd_range_builds(input_units, output_units, degeneration):
+    cell = hbt_mirror(input_units, output_units, degeneration=degeneration)
+    assert cell.properties["degeneration"] == degeneration
+
+
+@pytest.mark.parametrize("input_units, output_units, degeneration", [(1, 2, None), (1, 8, None), (3, 6, None), (1, 2, 100)])
+def test_helper_on_a_unit_at_the_axis_names_helper(input_units, output_units, degeneration):
     with pytest.raises(ParameterError, match="axis") as error:
-        hbt_mirror(input_units, output_units, helper=True)
+        hbt_mirror(input_units, output_units, degeneration=degeneration, helper=True)
     assert error.value.parameter == "helper"
 
 
@@ -100,6 +114,14 @@ def test_helper_sits_on_the_axis():
     row = hbt_mirror(2, 8, helper=True).properties["pattern"]
     assert row[len(row) // 2] == "H"
     assert row.replace("H", "") == row.replace("H", "")[::-1]
+
+
+def test_helper_with_degeneration_takes_a_row_on_the_axis():
+    # A row holds two emitter nets, and E_IN and E_OUT fill the mirror's rows.
+    rows = hbt_mirror(2, 2, degeneration=100, helper=True).properties["pattern"].split("/")
+    assert rows == ["OIxIO", "xxHxx"]
+    rows = hbt_mirror(4, 16, degeneration=400, helper=True).properties["pattern"].split("/")
+    assert len(rows) == 3 and "H" not in rows[0] + rows[1] and rows[2].index("H") == len(rows[2]) // 2
 
 
 def test_guard_ring_is_recorded():
@@ -139,6 +161,115 @@ def test_helper_drives_the_bases_from_in():
     devices = drawn_and_written(hbt_mirror(2, 4, helper=True))[1]
     assert {tuple(device[1:4]) for device in devices if device[0].startswith("XHELPER_")} == {("HELPER", "IN", "BASE")}
     assert {tuple(device[1:4]) for device in devices if device[0].startswith("XIN_")} == {("IN", "BASE", "E")}
+
+
+# DEGENERATION
+
+# rsh_rppd of res_typ in ohm, rzspec in ohm um, weff's 6 nm plus r3_cmc's xw of 6 nm in um.
+SHEET = 260.0
+END = 35.0
+WIDENING = 0.012
+RESISTOR = re.compile(r"^XR(IN|OUT)\d+ (\S+) (\S+) SUB rppd w=(\S+)u l=(\S+)u$")
+
+
+def hand_ohms(width, length):
+    return SHEET * length / (width + WIDENING) + 2 * END / width
+
+
+def written_bodies(cell):
+    found = {"IN": [], "OUT": []}
+    for line in cell.subcircuit.splitlines():
+        matched = RESISTOR.match(line)
+        if matched:
+            side, plus, minus, width, length = matched.groups()
+            assert (plus, minus) == (f"E_{side}", "E")
+            found[side].append((float(width), float(length)))
+    return found
+
+
+# Each body is (R - 2 x 35 / 2) x 2.012 / 260 um long on the 5 nm grid, with R the side's value times its parallel
+# count, the fewest that reaches the kit's 0.5 um.
+# 100 ohm: 65 x 2.012 / 260 = 0.5030, so 0.505
+# 200 ohm: 165 x 2.012 / 260 = 1.2768, so 1.275
+# 50 ohm: 15 x 2.012 / 260 = 0.116, so two of 100 ohm
+# 25 ohm: four of 100 ohm
+# 80 ohm: 45 x 2.012 / 260 = 0.348, so two of 160 ohm, 125 x 2.012 / 260 = 0.9673, so 0.965
+# 20 ohm: five of 100 ohm
+# 60 ohm: two of 120 ohm, 85 x 2.012 / 260 = 0.6578, so 0.66
+# 20 kohm: 19965 x 2.012 / 260 = 154.498, so 154.5
+@pytest.mark.parametrize("input_units, output_units, degeneration, bodies", [
+    (2, 2, 100, {"IN": (1, 0.505), "OUT": (1, 0.505)}),
+    (1, 4, 200, {"IN": (1, 1.275), "OUT": (2, 0.505)}),
+    (1, 8, 200, {"IN": (1, 1.275), "OUT": (4, 0.505)}),
+    (1, 4, 80, {"IN": (2, 0.965), "OUT": (5, 0.505)}),
+    (3, 5, 100, {"IN": (1, 0.505), "OUT": (2, 0.66)}),
+    (1, 1, 20000, {"IN": (1, 154.5), "OUT": (1, 154.5)}),
+])
+def test_resistor_values_follow_the_model_arithmetic(input_units, output_units, degeneration, bodies):
+    cell = hbt_mirror(input_units, output_units, degeneration=degeneration)
+    found = written_bodies(cell)
+    targets = {"IN": degeneration, "OUT": degeneration * input_units / output_units}
+    for side, (count, length) in bodies.items():
+        assert found[side] == [(2.0, length)] * count
+        ohms = hand_ohms(2.0, length) / count
+        assert cell.properties["resistors"][side]["model_ohms"] == pytest.approx(ohms, rel=1e-9)
+        # Half a grid step of length is the largest error that rounding leaves.
+        step = SHEET * 0.0025 / (2.0 + WIDENING)
+        assert abs(ohms - targets[side]) <= step / count + 1e-9
+
+
+def drawn_bodies(cell, folder):
+    path = folder / f"{cell.name}.gds"
+    cell.write_gds(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell.name)
+    marker = db.Region(top.begin_shapes_rec(layout.layer(*RESISTOR_MARKER))).merged()
+    return layout, top, sorted((round(box.width(), 3), round(box.height(), 3))
+                               for box in (polygon.bbox().to_dtype(layout.dbu) for polygon in marker.each()))
+
+
+# The kit's PolyRes marker covers exactly one body, w across and l along.
+RESISTOR_MARKER = (128, 0)
+
+
+# The lower emitter track in the first row and the longer resistor change sides between these cases.
+@pytest.mark.parametrize("input_units, output_units, degeneration, helper", [
+    (2, 2, 100, False), (1, 1, 100, False), (1, 4, 200, False), (3, 5, 100, False), (1, 8, 200, False),
+    (2, 2, 100, True), (4, 12, 300, False),
+])
+def test_drawn_bodies_equal_the_subcircuit(tmp_path, input_units, output_units, degeneration, helper):
+    cell = hbt_mirror(input_units, output_units, degeneration=degeneration, helper=helper, name="mirror_degenerated")
+    written = sorted(body for side in written_bodies(cell).values() for body in side)
+    layout, top, drawn = drawn_bodies(cell, tmp_path)
+    assert drawn == written
+    assert sum(1 for line in cell.subcircuit.splitlines() if " rppd " in line) == len(drawn)
+
+
+@pytest.mark.parametrize("input_units, output_units, degeneration", [(1, 4, 200), (3, 5, 100), (1, 1, 20000)])
+def test_guarded_box_holds_array_and_resistors(tmp_path, input_units, output_units, degeneration):
+    cell = hbt_mirror(input_units, output_units, degeneration=degeneration, name="mirror_degenerated")
+    (entry,) = cell.properties["guarded"]
+    assert entry["kind"] == "p" and entry["group"] == cell.name
+    box = db.DBox(*entry["box"])
+    layout, top, _ = drawn_bodies(cell, tmp_path)
+    placed = db.DBox()
+    for instance in top.each_inst():
+        placed += instance.dbbox()
+    assert placed.inside(box)
+    # Each npn13G2 carries an Activ ring of its own, so only the top cell's Activ is read.
+    active = db.Region(top.shapes(layout.layer(*kit.ACTIV))).merged()
+    (ring,) = [polygon for polygon in active.each() if polygon.holes() == 1]
+    hole = db.Polygon(list(ring.each_point_hole(0))).to_dtype(layout.dbu)
+    assert box.inside(hole.bbox())
+
+
+def test_emitter_pin_is_on_metal3_beside_the_array():
+    cell = hbt_mirror(2, 2, degeneration=100)
+    pin = cell.pin("E")
+    assert pin.layer == kit.METAL3
+    units = [instance.dbbox() for instance in cell.top.each_inst() if instance.cell.name == kit.NPN_CELL]
+    assert pin.box.left > max(unit.right for unit in units)
 
 
 def test_committed_sample_matches_the_generator():

@@ -80,7 +80,7 @@ The sample sizes are those of the micromixer: the loop's six-unit devices, the b
 |---|---|---|
 | HBT mirror | IN | input collectors and the bases, or the helper's base with a helper |
 | HBT mirror | OUT | output collectors |
-| HBT mirror | E | the shared emitter |
+| HBT mirror | E | the shared emitter, or the far end of both degeneration resistors |
 | HBT mirror | HELPER | the beta helper's collector, with `helper=True` |
 | MOS mirror | IN | input drains and the gates |
 | MOS mirror | OUT | output drains |
@@ -90,7 +90,7 @@ The sample sizes are those of the micromixer: the loop's six-unit devices, the b
 | coupler | PLUS, MINUS | the plates, the bottom plate (Metal5) on the side that `bottom` names and the top plate on TopMetal1 |
 | HBT mirror, resistor, coupler | SUB | the substrate ring |
 
-- `hbt_mirror(input_units, output_units, degeneration=None, helper=False)` draws 1:1 up to 1:8 in units, common-centroid except for two odd counts, and in two rows when both counts are even and the total passes 12. A helper must sit on the row's axis. Emitter degeneration is not drawn yet, so any `degeneration` is refused.
+- `hbt_mirror(input_units, output_units, degeneration=None, helper=False)` draws 1:1 up to 1:8 in units, common-centroid except for two odd counts, and in two rows when both counts are even and the total passes 12. A helper must sit on the row's axis. With `degeneration = R`, the input emitters reach E through R of rppd and the output emitters through R x input_units / output_units. Each resistor is 2 um wide, drawn as one body or the fewest equal parallel bodies that reach the kit's 0.5 um, and lies from 20 ohm to 20 kohm. Both sit beside the array inside its ring, with E on their Metal3 bus. With degeneration a helper takes a row of dummies of its own on the axis, since a row carries two emitter nets.
 - `mos_mirror(device, input_fingers, output_fingers, width, length, cascode=False)` takes sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos or sg13_hv_pmos. Each finger is its own diffusion and its own instance, so odd counts such as 1:3 build. The sg13_hv variants sit under one thick-oxide marker, and PMOS mirrors get an n-well tie ring.
 - `resistor(value, width=2.0, segments=1, connection="series")` sizes each body from the kit's rppd model, R = 260 l/(w + 0.012) + 70/w ohm with lengths in um at tt, and takes 20 ohm to 20 kohm as one body or as equal segments in series or parallel.
 - `coupler(value, bottom="MINUS", plates=1)` sizes square plates from the cap_cmim area and perimeter coefficients, 50 fF to 4 pF, as one plate or an array of equal plates.
@@ -149,6 +149,6 @@ From `signoff run signoff/primitives.toml` as run by `make check`, with DRC, LVS
 
 ## Not done yet
 
-- Only the sample sizes above are signed off. The sg13_hv, PMOS and cascoded MOS mirrors and the other resistor and coupler sizes passed DRC and LVS in trial runs only, and have no bench row.
+- Only the sample sizes above are signed off. The sg13_hv, PMOS and cascoded MOS mirrors, the degenerated HBT mirrors and the other resistor and coupler sizes passed DRC and LVS in trial runs only, and have no bench row.
 - Mismatch runs only on the pair. The mirror rows have no samples in the specification.
 - Wire resistance is not extracted, since the cells are extracted with capacitance only.
