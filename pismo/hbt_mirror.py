@@ -83,6 +83,18 @@ def size_resistors(values):
     return sizes, model
 
 
+def resistor_figures(size, model):
+    return {
+        "ohms": size.ohms,
+        "width": RESISTOR_WIDTH,
+        "length": size.length,
+        "segments": size.segments,
+        "connection": size.connection,
+        "model_ohms": model_ohms(model, RESISTOR_WIDTH, size.length, size.segments, size.connection),
+        "current_limit_ma": RPPD_MA_PER_UM * RESISTOR_WIDTH * size.segments,
+    }
+
+
 # PLACEMENT
 
 def spread(first, first_count, second, second_count):
@@ -154,18 +166,7 @@ def hbt_mirror(input_units, output_units, degeneration=None, helper=False, name=
     if values:
         sizes, model = size_resistors(values)
         cell = degenerated(name, rows, devices, ports, sizes)
-        cell.properties["resistors"] = {
-            NAMES[letter]: {
-                "ohms": size.ohms,
-                "width": RESISTOR_WIDTH,
-                "length": size.length,
-                "segments": size.segments,
-                "connection": size.connection,
-                "model_ohms": model_ohms(model, RESISTOR_WIDTH, size.length, size.segments, size.connection),
-                "current_limit_ma": RPPD_MA_PER_UM * RESISTOR_WIDTH * size.segments,
-            }
-            for letter, size in sizes.items()
-        }
+        cell.properties["resistors"] = {NAMES[letter]: resistor_figures(size, model) for letter, size in sizes.items()}
     else:
         cell = build(name, rows, devices, ports, ("p",), names=NAMES)
     join_groups(cell, rows, devices)
@@ -180,7 +181,7 @@ def hbt_mirror(input_units, output_units, degeneration=None, helper=False, name=
     return cell
 
 
-def degenerated(name, rows, devices, ports, sizes):
+def degenerated(name, rows, devices, ports, sizes, names=NAMES, resistor_names=RESISTOR_NAMES):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
@@ -190,14 +191,14 @@ def degenerated(name, rows, devices, ports, sizes):
     # RESISTORS
     # Each resistor hangs from the height of its side's emitter track in the first row. The side on the lower
     # track sits nearer the array, so that the upper track's line passes above the first resistor.
-    tracks = {letter: array.tracks[EMITTER_NETS[letter]][0] for letter in sizes}
+    tracks = {letter: array.tracks[devices[letter][2]][0] for letter in sizes}
     x = array.bbox().right + RESISTOR_GAP
     half = LINE_WIDTH / 2
     feet = []
     lines = {}
     for letter in sorted(sizes, key=lambda letter: tracks[letter][2]):
         size = sizes[letter]
-        block = layout.create_cell(f"{name}_{RESISTOR_NAMES[letter]}")
+        block = layout.create_cell(f"{name}_{resistor_names[letter]}")
         bodies = draw_bodies(Drawing(layout, block), RESISTOR_WIDTH, size.length, size.segments, size.connection)
         _, _, bottom, right, top_y = tracks[letter]
         y = (bottom + top_y) / 2
@@ -215,7 +216,7 @@ def degenerated(name, rows, devices, ports, sizes):
         foot = minus[0].center().y
         drawing.box(kit.METAL3, minus[0].left, foot - half, minus[-1].right, foot + half)
         feet.append((minus[0].center().x, foot))
-        lines[letter] = body_lines(RESISTOR_NAMES[letter], EMITTER_NETS[letter], EMITTER_PIN, RESISTOR_WIDTH,
+        lines[letter] = body_lines(resistor_names[letter], devices[letter][2], EMITTER_PIN, RESISTOR_WIDTH,
                                    size.length, size.segments, size.connection)
         x = (turned * block.dbbox()).right + RESISTOR_GAP
 
@@ -247,8 +248,8 @@ def degenerated(name, rows, devices, ports, sizes):
         pins.append(Pin(port, metal, box))
     drawing.box(kit.BOUNDARY, *box_corners(bounds(ring)))
 
-    text = subcircuit(name, ports, array.units, NAMES).splitlines()
-    text = "\n".join(text[:-1] + lines[INPUT] + lines[OUTPUT] + text[-1:]) + "\n"
+    text = subcircuit(name, ports, array.units, names).splitlines()
+    text = "\n".join(text[:-1] + [line for letter in sizes for line in lines[letter]] + text[-1:]) + "\n"
     guarded = [{"group": name, "box": list(box_corners(around)), "kind": "p"}]
     return Cell(name, layout, top, pins, text, {"rows": array.rows, "rings": ["p"], "guarded": guarded})
 

@@ -154,6 +154,10 @@ def generator_bins(generators, count, step):
 
 
 def amplitude(samples, step, frequency):
+    return abs(phasor(samples, step, frequency))
+
+
+def phasor(samples, step, frequency):
     samples = numpy.asarray(samples, dtype=float)
     count = len(samples)
     if count < 2:
@@ -162,10 +166,11 @@ def amplitude(samples, step, frequency):
         raise MeasureError(f"the tone {frequency:g} Hz lies outside 0 to Nyquist, {1 / (2 * step):g} Hz")
     position = bin_of(frequency, count, step, "the tone")
 
-    # Reduce the phase modulo the window so that late samples keep their precision.
+    # Reduce the phase modulo the window so that late samples keep their precision. The phase is
+    # that of a cosine at the window's first sample.
     phase = (position * numpy.arange(count)) % count
     total = samples @ numpy.exp(-2j * numpy.pi * phase / count)
-    return float(2 * abs(total) / count)
+    return complex(2 * total / count)
 
 
 def occupied(bins, order, count):

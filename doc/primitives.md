@@ -74,6 +74,18 @@ The second set of cells wraps kit devices in our own wiring and rings. The HBT m
 | `resistor_rppd` | `resistor(330, width=2)` | one rppd, w 2 um, l 2.285 um | p | [resistor_rppd](cells/resistor_rppd.png) |
 | `coupler_cmim` | `coupler(2e-12, bottom="PLUS")` | one cap_cmim, 36.46 um square | p | [coupler_cmim](cells/coupler_cmim.png) |
 
+The micromixer's schematic places cells of its own sizes, which the catalogue holds too, so that each is signed off on its own before the block is drawn.
+
+| cell | generator | devices | ring | pictures |
+|---|---|---|---|---|
+| `device_q1` | `npn_device(6, degeneration=59)` | 6 npn13G2 units, two parallel rppd bodies of 2 um by 0.64 um | p | [device_q1](cells/device_q1.png) |
+| `device_qc2` | `npn_device(6)` | 6 npn13G2 units | p | [device_qc2](cells/device_qc2.png) |
+| `device_qb` | `npn_device(2, degeneration=177, diode=True)` | 2 npn13G2 units, one rppd body of 2 um by 1.1 um | p | [device_qb](cells/device_qb.png) |
+| `mirror_q3q2` | `hbt_mirror(6, 6, degeneration=59)` | 6 + 6 npn13G2 units, 59 ohm a side | p | [mirror_q3q2](cells/mirror_q3q2.png) |
+| `coupler_lo` | `coupler(1e-12, bottom="PLUS")` | one cap_cmim | p | [coupler_lo](cells/coupler_lo.png) |
+| `coupler_bypass` | `coupler(1e-12)` | one cap_cmim | p | [coupler_bypass](cells/coupler_bypass.png) |
+| `resistor_lo_bias` | `resistor(2000, width=2)` | one rppd | p | [resistor_lo_bias](cells/resistor_lo_bias.png) |
+
 The sample sizes are those of the micromixer: the loop's six-unit devices, the bias mirror's 100 uA, the 330 ohm load and the 2 pF RF coupler with its bottom plate on the pin side. The HBT mirror has six units a side because two units a side missed the 2 % row at fast_hot (2.61 % on the schematic), mostly from self-heating. The MOS mirror runs at 0.27 V overdrive, since at 0.2 V its ratio error reached the 5 % row at fast_cold.
 
 | cell | port | net |
@@ -88,9 +100,12 @@ The sample sizes are those of the micromixer: the loop's six-unit devices, the b
 | MOS mirror | CAS, DRAIN_IN, DRAIN_OUT | cascode gates and the drains under the cascode, with `cascode=True` |
 | resistor | PLUS, MINUS | the two ends, on Metal1 |
 | coupler | PLUS, MINUS | the plates, the bottom plate (Metal5) on the side that `bottom` names and the top plate on TopMetal1 |
-| HBT mirror, resistor, coupler | SUB | the substrate ring |
+| device | C, B | collectors and bases, no B with `diode=True` |
+| device | E | the shared emitter, or the far end of the degeneration resistor |
+| HBT mirror, device, resistor, coupler | SUB | the substrate ring |
 
 - `hbt_mirror(input_units, output_units, degeneration=None, helper=False)` draws 1:1 up to 1:8 in units, common-centroid except for two odd counts, and in two rows when both counts are even and the total passes 12. A helper must sit on the row's axis. With `degeneration = R`, the input emitters reach E through R of rppd and the output emitters through R x input_units / output_units. Each resistor is 2 um wide, drawn as one body or the fewest equal parallel bodies that reach the kit's 0.5 um, and lies from 20 ohm to 20 kohm. Both sit beside the array inside its ring, with E on their Metal3 bus. With degeneration a helper takes a row of dummies of its own on the axis, since a row carries two emitter nets.
+- `npn_device(units, degeneration=None, diode=False)` draws one npn13G2 device of 1 to 24 units, in one row up to 12 and in two equal rows above that. With `degeneration = R` the emitters reach E through R of rppd, sized and drawn as in the HBT mirror. With `diode=True` the base joins the collector inside the cell.
 - `mos_mirror(device, input_fingers, output_fingers, width, length, cascode=False)` takes sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos or sg13_hv_pmos. Each finger is its own diffusion and its own instance, so odd counts such as 1:3 build. The sg13_hv variants sit under one thick-oxide marker, and PMOS mirrors get an n-well tie ring.
 - `resistor(value, width=2.0, segments=1, connection="series")` sizes each body from the kit's rppd model, R = 260 l/(w + 0.012) + 70/w ohm with lengths in um at tt, and takes 20 ohm to 20 kohm as one body or as equal segments in series or parallel.
 - `coupler(value, bottom="MINUS", plates=1)` sizes square plates from the cap_cmim area and perimeter coefficients, 50 fF to 4 pF, as one plate or an array of equal plates.
@@ -146,6 +161,13 @@ From `signoff run signoff/primitives.toml` as run by `make check`, with DRC, LVS
 | mirror_mos | 547.6 | 49.0 |
 | resistor_rppd | 36.2 | 2.0 |
 | coupler_cmim | 1766.6 | 23.9 |
+| device_q1 | 1015.0 | 61.3 |
+| device_qc2 | 896.6 | 57.4 |
+| device_qb | 537.9 | 31.0 |
+| mirror_q3q2 | 1921.4 | 148.8 |
+| coupler_lo | 971.6 | 14.6 |
+| coupler_bypass | 971.6 | 14.6 |
+| resistor_lo_bias | 98.3 | 5.9 |
 
 ## Not done yet
 

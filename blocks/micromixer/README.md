@@ -1,6 +1,28 @@
 # Micromixer
 
-The micromixer is the first block built from the library. Its circuit, ports, specification, corners and budgets are those of the project's architecture note ("pismo-cells architecture", sections The micromixer and Budgets). The block is not built yet. This note holds the rules that the design and its benches take on from the second design review, so that they stand beside the schematic when it is written.
+The micromixer is the first block built from the library. Its circuit, ports, specification, corners and budgets are those of the project's architecture note ("pismo-cells architecture", sections The micromixer and Budgets). The schematic of the RF core exists and runs the twotone and sparam benches. Its bias is still an ideal stand-in. This note gives the schematic's parts and sizes, then the rules that the design and its benches take on from the second design review.
+
+## Schematic
+
+`top.spice` is the hand-written block. `netlist.py` writes `micromixer.spice`, the schematic that signoff reads, from `top.spice`, `bias_standin.spice` and the library's subcircuits in `cells/`, in the order the block names them. `tests/test_block.py` fails when the committed netlist differs from what the script writes.
+
+| part | cell | size | reason |
+|---|---|---|---|
+| Q1 and RE1 | `device_q1` | 6 units, 59 ohm | the IIP3 study's RE, which centres Rin in the S11 window once the kit device's own resistance is counted |
+| Q3, Q2, RE3, RE2 | `mirror_q3q2` | 6 units a side, 59 ohm a side | S = 6 with equal degeneration, so Q2 copies Q3 |
+| QC2 | `device_qc2` | 6 units | the signal devices' current density |
+| QB1, QB2 | `device_qb` | 2 units, 177 ohm, diode | B = 2, S/B = 3, three times RE |
+| Q1's base bypass | `coupler_bypass` | 1 pF | charged by IZ in about 4 ns |
+| RF coupler | `coupler_cmim` | 2 pF, bottom plate on the RF pin | DR9 |
+| Q5 to Q8 | `quad_npn` | 2 units a device, n ring to VCC | 0.37 mA a unit at LO balance |
+| LO couplers | `coupler_lo` | 1 pF, bottom plate on the LO pin | 8.4 ohm at 19 GHz |
+| quad base resistors | `resistor_lo_bias` | 2.0 kohm | |
+| RL | `resistor_rppd` | 330 ohm | gain with the IF load |
+| hold switches, follower | kit sg13_hv_nmos | 2 um and 10 um by 0.45 um, gates at GND | the load of the next issue's devices on node A, EA, EB, Q2's collector and Q1's base |
+
+Iq is 1.5 mA at tt and 27 C, not the study's 1.3 mA. At 1.3 mA the schematic's IIP3 missed its row at slow_cold by 0.35 dB (-2.35 dBm), and 10 % more current gained only 0.38 dB there. With 1.5 mA the supply current at fast_hot is 5.60 mA, under its 6 mA row. `doc/micromixer.md` gives every figure.
+
+The bias is `bias_standin.spice`, an ideal stand-in: an ideal PTAT voltage across kit rppd resistors and ideal current copies feed IZ, the VLO stack and the VCAS stack, whose diodes and resistors are kit devices. PD drives nothing yet. Both stay open in `signoff/pending` until the bias issue draws the reference, the stacks, the start-up and the power-down switching.
 
 ## Start-up
 

@@ -2,9 +2,26 @@ Written by `python -m pismo.measure.wiring` from the extracted netlists of `sign
 
 | cell | port | wiring fF |
 |---|---|---|
+| coupler_bypass | PLUS | 5.75 |
+| coupler_bypass | MINUS | 10.77 |
+| coupler_bypass | SUB | 12.70 |
 | coupler_cmim | PLUS | 18.35 |
 | coupler_cmim | MINUS | 8.67 |
 | coupler_cmim | SUB | 20.69 |
+| coupler_lo | PLUS | 10.77 |
+| coupler_lo | MINUS | 5.75 |
+| coupler_lo | SUB | 12.70 |
+| device_q1 | C | 24.57 |
+| device_q1 | B | 21.85 |
+| device_q1 | E | 2.06 |
+| device_q1 | SUB | 56.78 |
+| device_qb | C | 22.70 |
+| device_qb | E | 1.02 |
+| device_qb | SUB | 28.86 |
+| device_qc2 | C | 24.59 |
+| device_qc2 | B | 21.86 |
+| device_qc2 | E | 14.62 |
+| device_qc2 | SUB | 53.81 |
 | mirror_hbt | IN | 80.21 |
 | mirror_hbt | OUT | 38.85 |
 | mirror_hbt | E | 25.88 |
@@ -12,6 +29,10 @@ Written by `python -m pismo.measure.wiring` from the extracted netlists of `sign
 | mirror_mos | IN | 43.10 |
 | mirror_mos | OUT | 13.56 |
 | mirror_mos | S | 41.41 |
+| mirror_q3q2 | IN | 80.16 |
+| mirror_q3q2 | OUT | 38.82 |
+| mirror_q3q2 | E | 4.43 |
+| mirror_q3q2 | SUB | 104.89 |
 | npn_unit | C | 3.47 |
 | npn_unit | B | 2.98 |
 | npn_unit | E | 2.35 |
@@ -55,6 +76,9 @@ Written by `python -m pismo.measure.wiring` from the extracted netlists of `sign
 | quad_npn4 | EA | 52.50 |
 | quad_npn4 | EB | 52.96 |
 | quad_npn4 | SUB | 146.89 |
+| resistor_lo_bias | PLUS | 0.65 |
+| resistor_lo_bias | MINUS | 0.65 |
+| resistor_lo_bias | SUB | 5.77 |
 | resistor_rppd | PLUS | 0.66 |
 | resistor_rppd | MINUS | 0.66 |
 | resistor_rppd | SUB | 1.83 |
