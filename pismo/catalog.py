@@ -29,4 +29,11 @@ CELLS = {
     "coupler_lo": lambda: coupler(1e-12, bottom="PLUS", name="coupler_lo"),
     "coupler_bypass": lambda: coupler(1e-12, name="coupler_bypass"),
     "resistor_lo_bias": lambda: resistor(2000, width=2, name="resistor_lo_bias"),
+    "device_ptat_a": lambda: npn_device(1, diode=True, name="device_ptat_a"),
+    "device_ptat_b": lambda: npn_device(8, degeneration=1790, name="device_ptat_b"),
+    "device_stack": lambda: npn_device(1, degeneration=1416, diode=True, name="device_stack"),
+    "resistor_lo_offset": lambda: resistor(708, width=2, name="resistor_lo_offset"),
+    "resistor_sense": lambda: resistor(18400, width=0.5, name="resistor_sense"),
+    "mirror_bias": lambda: mos_mirror(device="sg13_hv_pmos", input_fingers=1, output_fingers=[1, 1, 16, 2, 2], width=10.0,
+                                      length=1.0, name="mirror_bias"),
 }

@@ -1,5 +1,6 @@
 import math
 import re
+import string
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -19,6 +20,7 @@ FINE_GRID = 0.01
 MOST_WIDTH = 10.0
 MOST_LENGTH = 10.0
 MOST_FINGERS = 64
+MOST_OUTPUTS = 8
 
 # PLACEMENT
 # Distances in um. A finger is the kit's PCell with ng = 1, its Activ from x = 0 to 2 * SIDE + length.
@@ -137,23 +139,53 @@ def check_name(name):
     return name
 
 
+def check_outputs(output_fingers):
+    if isinstance(output_fingers, (list, tuple)):
+        if not output_fingers:
+            raise ParameterError("output_fingers", "must hold at least one output, got an empty list")
+        if len(output_fingers) > MOST_OUTPUTS:
+            raise ParameterError("output_fingers", f"a mirror wires at most {MOST_OUTPUTS} outputs, "
+                                                   f"got {len(output_fingers)}")
+        counts = [whole_number("output_fingers", count) for count in output_fingers]
+        return counts, [f"OUT{index}" for index in range(1, len(counts) + 1)]
+    return [whole_number("output_fingers", output_fingers)], ["OUT"]
+
+
 # PATTERN
+# Letter A is the input and B, C and on are the outputs in order.
 
-def spread(first, second):
-    total = first + second
-    letters = []
+def letters(count):
+    return string.ascii_uppercase[:count]
+
+
+def spread(*counts):
+    total = sum(counts)
+    placed = [0] * len(counts)
+    pattern = []
     for index in range(total):
-        if len([letter for letter in letters if letter == "A"]) < math.floor((index + 1) * first / total + 0.5):
-            letters.append("A")
-        else:
-            letters.append("B")
-    return "".join(letters)
+        # Each place goes to the letter furthest behind its even share, the earlier letter on a tie.
+        behind = [(index + 1) * count - placed[letter] * total for letter, count in enumerate(counts)]
+        chosen = max(range(len(counts)), key=lambda letter: (behind[letter], -letter))
+        placed[chosen] += 1
+        pattern.append(letters(len(counts))[chosen])
+    return "".join(pattern)
 
 
-def interleave(first, second):
-    half = spread(first // 2, second // 2)
-    middle = "A" * (first % 2) + "B" * (second % 2)
-    return half + middle + half[::-1]
+def middle(counts):
+    # Odd counts leave one finger each in the middle, the smallest counts nearest the centre,
+    # since a finger's offset moves its letter's centroid by the offset over the count.
+    odd = [letter for letter, count in enumerate(counts) if count % 2]
+    ranked = sorted(odd, key=lambda letter: (counts[letter], letter))
+    inner = ranked[:len(ranked) % 2]
+    for step in range(len(ranked) % 2, len(ranked), 2):
+        left, right = sorted(ranked[step:step + 2])
+        inner = [left] + inner + [right]
+    return "".join(letters(len(counts))[letter] for letter in inner)
+
+
+def interleave(*counts):
+    half = spread(*[count // 2 for count in counts])
+    return half + middle(counts) + half[::-1]
 
 
 def centroid(pattern, letter):
@@ -164,8 +196,10 @@ def centroid(pattern, letter):
 # LAYOUT
 
 class Mirror:
-    def __init__(self, drawing, device, width, length, pattern, cascode):
+    def __init__(self, drawing, device, width, length, pattern, cascode, outputs):
         self.drawing = drawing
+        self.branches = ["IN"] + outputs
+        self.nets = dict(zip(letters(len(self.branches)), self.branches))
         self.device = device
         self.width = width
         self.length = length
@@ -181,7 +215,7 @@ class Mirror:
     def terminals(self, level, letter):
         if letter == DUMMY:
             return (RAIL, RAIL, RAIL)
-        branch = "IN" if letter == "A" else "OUT"
+        branch = self.nets[letter]
         if not self.cascode:
             return (branch, "IN", RAIL)
         if level == 0:
@@ -189,7 +223,7 @@ class Mirror:
         return (branch, "CAS", f"DRAIN_{branch}")
 
     def plan(self):
-        lower = [RAIL, "IN", "OUT"] if not self.cascode else [RAIL, "DRAIN_IN", "DRAIN_OUT"]
+        lower = [RAIL] + (self.branches if not self.cascode else [f"DRAIN_{branch}" for branch in self.branches])
         self.row_y = [0.0]
         self.gate_y = [-GATE_DROP]
         self.track_y = {"GATE": -GATE_DROP}
@@ -202,7 +236,7 @@ class Mirror:
             self.gate_y.append(y)
             self.row_y.append(y + GATE_DROP)
             y = self.row_y[1] + self.height + TRACK_CLEARANCE + TRACK_WIDTH / 2
-            for net in ["IN", "OUT"]:
+            for net in self.branches:
                 self.track_y[net] = y
                 y += TRACK_WIDTH + TRACK_SPACE
         self.right = (len(self.row) - 1) * self.pitch + 2 * self.side + self.length
@@ -313,23 +347,25 @@ def mos_mirror(device="sg13_lv_nmos", input_fingers=1, output_fingers=1, width=1
     model = device
     device = check_device(device)
     input_fingers = whole_number("input_fingers", input_fingers)
-    output_fingers = whole_number("output_fingers", output_fingers)
-    if input_fingers + output_fingers > MOST_FINGERS:
-        larger = "input_fingers" if input_fingers > output_fingers else "output_fingers"
+    counts, outputs = check_outputs(output_fingers)
+    if input_fingers + sum(counts) > MOST_FINGERS:
+        larger = "input_fingers" if input_fingers > sum(counts) else "output_fingers"
         raise ParameterError(larger, f"a row holds at most {MOST_FINGERS} fingers besides its dummies, "
-                                     f"got {input_fingers} + {output_fingers}")
+                                     f"got {input_fingers} + {' + '.join(map(str, counts))}")
     if not isinstance(cascode, bool):
         raise ParameterError("cascode", f"must be True or False, got {cascode!r}")
+    if cascode and outputs != ["OUT"]:
+        raise ParameterError("cascode", "a mirror with a list of outputs has no cascode, got True")
     width = check_width(width, device)
     length = check_length(length, device, cascode)
     name = check_name(name)
-    pattern = interleave(input_fingers, output_fingers)
+    pattern = interleave(input_fingers, *counts)
 
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
     drawing = Drawing(layout, top)
-    mirror = Mirror(drawing, device, width, length, pattern, cascode).draw()
+    mirror = Mirror(drawing, device, width, length, pattern, cascode, outputs).draw()
 
     # GUARD RING
     group = top.dbbox()
@@ -346,7 +382,7 @@ def mos_mirror(device="sg13_lv_nmos", input_fingers=1, output_fingers=1, width=1
     drawing.via(0, x_right, y_rail)
 
     # PINS
-    ports = ["IN", "OUT", RAIL] + (["CAS", "DRAIN_IN", "DRAIN_OUT"] if cascode else [])
+    ports = ["IN"] + outputs + [RAIL] + (["CAS", "DRAIN_IN", "DRAIN_OUT"] if cascode else [])
     pins = []
     for port in ports:
         box = mirror.pin_box(port)
@@ -357,10 +393,12 @@ def mos_mirror(device="sg13_lv_nmos", input_fingers=1, output_fingers=1, width=1
     drawing.box(kit.BOUNDARY, outline.left, outline.bottom, outline.right, outline.top)
 
     box = [round(value, 3) for value in (group.left, group.bottom, group.right, group.top)]
+    middle_place = (len(pattern) - 1) / 2
     properties = {
         "device": model,
         "pattern": pattern,
-        "fingers": {"input": input_fingers, "output": output_fingers},
+        "fingers": {"input": input_fingers, "output": counts if outputs != ["OUT"] else counts[0]},
+        "common_centroid": all(abs(centroid(pattern, letter) - middle_place) < 1e-9 for letter in set(pattern)),
         "dummies": 2 * (2 if cascode else 1),
         "cascode": cascode,
         "width": width,
@@ -368,11 +406,11 @@ def mos_mirror(device="sg13_lv_nmos", input_fingers=1, output_fingers=1, width=1
         "rings": [ring.kind],
         "guarded": [{"group": name, "box": box, "kind": ring.kind}],
     }
-    text = subcircuit(name, ports, model, width, length, mirror.units)
+    text = subcircuit(name, ports, model, width, length, mirror.units, mirror.nets)
     return Cell(name, layout, top, pins, text, properties)
 
 
-def subcircuit(name, ports, model, width, length, units):
+def subcircuit(name, ports, model, width, length, units, nets):
     lines = [f"* {name}, written by pismo from the generator's parameters, not from the layout",
              f".subckt {name} {' '.join(ports)}"]
     counters = {}
@@ -381,7 +419,7 @@ def subcircuit(name, ports, model, width, length, units):
         if letter == DUMMY:
             key = "DUMMY_"
         else:
-            key = ("IN_" if letter == "A" else "OUT_") if level == 0 else ("CASCODE_IN_" if letter == "A" else "CASCODE_OUT_")
+            key = f"{nets[letter]}_" if level == 0 else f"CASCODE_{nets[letter]}_"
         counters[key] = counters.get(key, 0) + 1
         lines.append(f"X{key}{counters[key]} {drain} {gate} {source} {RAIL} {model} {size_text}")
     lines.append(f".ends {name}")

@@ -334,7 +334,8 @@ def test_floorplan_box_holds_every_device(tmp_path, name):
     assert floorplan["cell"] == name
     assert [group["kind"] for group in floorplan["guarded"]] == cell.properties["rings"]
     for group in floorplan["guarded"]:
-        box = db.DBox(*group["box"])
+        # The floorplan keeps its box to 1 nm, so an instance on its edge may sit a rounding step outside.
+        box = db.DBox(*group["box"]).enlarged(0.001, 0.001)
         assert all(box.contains(instance.dbbox().p1) and box.contains(instance.dbbox().p2)
                    for instance in cell.top.each_inst())
 

@@ -8,7 +8,8 @@ import pytest
 
 from pismo import kit
 from pismo.errors import ParameterError
-from pismo.mos_mirror import DEVICES, MOST_FINGERS, THICK_OXIDE, centroid, interleave, least_cascode_length, mos_mirror
+from pismo.mos_mirror import (DEVICES, MOST_FINGERS, MOST_OUTPUTS, THICK_OXIDE, centroid, interleave,
+                               least_cascode_length, mos_mirror)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "mirror_mos.spice"
@@ -236,6 +237,119 @@ def test_every_port_has_a_label_on_metal(cascode):
     texts.insert(cell.top.shapes(cell.layout.layer(*kit.pin_layer(kit.METAL2))))
     found = {shape.text.string for shape in texts.each(db.Shapes.STexts)}
     assert set(header.split()[2:]) == found == set(cell.ports)
+
+
+# SEVERAL OUTPUTS
+
+BIAS = dict(device="sg13_hv_pmos", input_fingers=1, output_fingers=[1, 1, 16, 4, 4], width=10.0, length=1.0,
+            name="mirror_bias")
+
+
+def track_vias(cell, port):
+    # Count the Via1 cuts centred on a port's track, which are the drains that reach it; the gate strap's cut
+    # lies left of the fingers and is left out.
+    middle = cell.pin(port).box.center().to_itype(cell.layout.dbu).y
+    cuts = cell.top.shapes(cell.layout.layer(*kit.VIAS[0])).each()
+    return sum(1 for cut in cuts if cut.bbox().center().y == middle and cut.bbox().left >= 0)
+
+
+@pytest.mark.parametrize("output_fingers", [[], (), [1, 0], [0], [2, -1], [1, 1.5], [1, "2"], [True], [None]])
+def test_bad_output_list_names_output_fingers(output_fingers):
+    refused("output_fingers", output_fingers=output_fingers)
+
+
+def test_one_output_past_the_most_names_output_fingers():
+    error = refused("output_fingers", output_fingers=[1] * (MOST_OUTPUTS + 1))
+    assert str(MOST_OUTPUTS) in str(error)
+
+
+def test_the_most_outputs_build():
+    cell = mos_mirror(input_fingers=2, output_fingers=[1] * MOST_OUTPUTS, width=0.3, length=0.13)
+    assert cell.ports == ["IN"] + [f"OUT{index}" for index in range(1, MOST_OUTPUTS + 1)] + ["S"]
+
+
+@pytest.mark.parametrize("input_fingers, output_fingers, parameter", [
+    (1, [MOST_FINGERS - 2, 2], "output_fingers"),
+    (MOST_FINGERS - 2, [1, 2], "input_fingers"),
+])
+def test_outputs_past_the_row_name_the_larger_side(input_fingers, output_fingers, parameter):
+    refused(parameter, input_fingers=input_fingers, output_fingers=output_fingers, width=0.3, length=0.13)
+
+
+def test_outputs_that_fill_the_row_build():
+    cell = mos_mirror(input_fingers=1, output_fingers=[MOST_FINGERS - 3, 2], width=0.3, length=0.13)
+    assert placed_fingers(cell) == MOST_FINGERS + 2
+
+
+def test_cascode_with_a_list_names_cascode():
+    error = refused("cascode", output_fingers=[1, 2], cascode=True)
+    assert "list" in str(error)
+
+
+@pytest.mark.parametrize("output_fingers", [[16, 4], [4, 16], [1, 1, 16, 4, 4], [3, 1, 2]])
+def test_drawn_fingers_per_output_equal_the_subcircuit(output_fingers):
+    cell = mos_mirror(input_fingers=1, output_fingers=output_fingers, width=2.0, length=1.0)
+    lines = devices(cell)
+    for index, count in enumerate(output_fingers, start=1):
+        port = f"OUT{index}"
+        assert sum(1 for line in lines if line[1] == port) == count
+        assert track_vias(cell, port) == count
+    assert sum(1 for line in lines if line[1] == "IN") == 1
+    assert placed_fingers(cell) == len(lines) == 1 + sum(output_fingers) + 2
+
+
+@pytest.mark.parametrize("output_fingers", [[16, 4], [4, 16]])
+def test_unequal_outputs_in_both_orders(output_fingers):
+    cell = mos_mirror(input_fingers=2, output_fingers=output_fingers, width=2.0, length=1.0)
+    pattern = cell.properties["pattern"]
+    assert pattern.count("A") == 2
+    assert pattern.count("B") == output_fingers[0] and pattern.count("C") == output_fingers[1]
+    assert pattern == pattern[::-1] and cell.properties["common_centroid"]
+    assert cell.ports == ["IN", "OUT1", "OUT2", "S"]
+
+
+def test_both_output_orders_swap_their_letters():
+    assert interleave(2, 16, 4) == interleave(2, 4, 16).translate(str.maketrans("BC", "CB"))
+
+
+def test_odd_outputs_sit_nearest_the_centre_by_count():
+    pattern = interleave(1, 1, 1, 16, 4, 4)
+    middle = (len(pattern) - 1) / 2
+    assert abs(centroid(pattern, "A") - middle) == 0
+    assert abs(centroid(pattern, "B") - middle) == 1 and abs(centroid(pattern, "C") - middle) == 1
+    for letter in "DEF":
+        assert centroid(pattern, letter) == middle
+
+
+@pytest.mark.parametrize("output_fingers", [4, 1, 7])
+def test_one_number_and_a_list_of_one_draw_the_same(output_fingers):
+    number = mos_mirror(input_fingers=3, output_fingers=output_fingers)
+    listed = mos_mirror(input_fingers=3, output_fingers=[output_fingers])
+    assert number.ports == ["IN", "OUT", "S"] and listed.ports == ["IN", "OUT1", "S"]
+    assert number.subcircuit.replace(" OUT", " OUT1").replace("XOUT_", "XOUT1_") == listed.subcircuit
+    for index in number.layout.layer_indexes():
+        info = number.layout.get_info(index)
+        if info.datatype in (kit.PIN_DATATYPE, kit.TEXT_DATATYPE):
+            continue
+        drawn = db.Region(number.top.begin_shapes_rec(index))
+        other = db.Region(listed.top.begin_shapes_rec(listed.layout.layer(info.layer, info.datatype)))
+        assert (drawn ^ other).is_empty(), info
+
+
+def test_one_number_keeps_the_committed_subcircuit():
+    cell = mos_mirror(device="sg13_lv_nmos", input_fingers=4, output_fingers=4, width=6.0, length=3.0, name="mirror_mos")
+    assert cell.subcircuit == CELL.read_text()
+    assert cell.ports == ["IN", "OUT", "S"]
+
+
+def test_bias_mirror_ports_and_fingers():
+    cell = mos_mirror(**BIAS)
+    assert cell.ports == ["IN", "OUT1", "OUT2", "OUT3", "OUT4", "OUT5", "S"]
+    lines = devices(cell)
+    assert len(lines) == placed_fingers(cell) == 27 + 2
+    assert all(line[2] == "IN" and line[3] == "S" and line[4] == "S" for line in lines if not line[0].startswith("XDUMMY_"))
+    assert cell.properties["guarded"][0]["kind"] == "n"
+    assert not cell.properties["common_centroid"]
 
 
 # SAMPLE CELL AGAINST A HAND CALCULATION

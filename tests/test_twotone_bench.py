@@ -1,14 +1,14 @@
 import importlib.util
 import math
-import os
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy
 import pytest
 
 from pismo.measure.twotone import MeasureError, phasor
+
+from post_script import run_post_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "micromixer" / "twotone.py"
@@ -227,25 +227,8 @@ def test_a_zero_amplitude_fails():
 
 # COMMAND LINE
 
-# signoff's python3 has no klayout, and pismo/__init__.py imports it, so the script runs here without it.
-WITHOUT_KLAYOUT = """
-import runpy, sys
-class Refuse:
-    def find_spec(self, name, path=None, target=None):
-        if name.split(".")[0] == "klayout":
-            raise ModuleNotFoundError(f"No module named {name!r}")
-sys.meta_path.insert(0, Refuse())
-sys.argv = sys.argv[1:]
-runpy.run_path(sys.argv[0], run_name="__main__")
-"""
-
-
 def run(*arguments, folder=None):
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-c", WITHOUT_KLAYOUT, str(SCRIPT), *map(str, arguments)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+    return run_post_script(SCRIPT, *arguments, folder=folder)
 
 
 def test_signoff_run_prints_every_figure(tmp_path):

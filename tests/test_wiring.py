@@ -47,6 +47,8 @@ def test_imbalance_of_a_missing_net_fails():
     (".subckt s A\nRfloat0 n 0 9.9e11\n.ends s\n", "floating-net tie"),
     (".subckt s A\nRfloat0 n A 1e15\n.ends s\n", "floating-net tie"),
     (".subckt s A\nRfloat0 n 0 big\n.ends s\n", "not a resistance"),
+    (".subckt s A\nRsubstrate untied 0 1.5\n.ends s\n", "substrate tie"),
+    (".subckt s A\nRsubstrate untied A 1m\n.ends s\n", "substrate tie"),
     (".subckt s A\nC1 A B 1f\n", "no .ends"),
     ("C1 A B 1f\n", "outside the subcircuit"),
     ("* nothing\n", "no .subckt"),
@@ -195,3 +197,10 @@ def test_floating_net_tie_carries_no_wiring(tmp_path):
     path = tmp_path / "tie.spice"
     path.write_text(".subckt s A B\nCw0 A n 2f\nCw1 B n 3f\nRfloat0 n 0 1e15\n.ends s\n")
     assert totals(read(path)) == pytest.approx({"A": 2e-15, "B": 3e-15, "n": 5e-15})
+
+
+def test_substrate_tie_carries_no_wiring(tmp_path):
+    # Magic's tie of an untied substrate: 1 milliohm to ground, read past like the floating-net tie.
+    path = tmp_path / "tie.spice"
+    path.write_text(".subckt s A\nCw0 A untied 2f\nRsubstrate untied 0 1m\n.ends s\n")
+    assert totals(read(path)) == pytest.approx({"A": 2e-15, "untied": 2e-15})

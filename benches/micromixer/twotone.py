@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import importlib.util
 import math
 import os
 import sys
@@ -8,8 +7,11 @@ from pathlib import Path
 
 import numpy
 
-ROOT = Path(__file__).resolve().parents[2]
-MEASUREMENT = "pismo.measure.twotone"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measurement import load  # noqa: E402
+
+twotone = load()
+
 
 WINDOW = (5e-9, 15e-9)
 RF_TONES = (20.0e9, 20.1e9)
@@ -19,22 +21,6 @@ GENERATORS = (LO, *RF_TONES)
 
 COLUMNS = ["time", "v(ifp)", "v(ifn)", "v(rfpin)", "i(vrf)", "i(vcc)", "v(lop)", "v(lon)"]
 DEVICE_PREFIX = "vce_"
-
-
-def load_measurement():
-    if MEASUREMENT in sys.modules:
-        return sys.modules[MEASUREMENT]
-
-    # Load the module by its path, because pismo/__init__.py imports the layout generators and
-    # with them klayout, which the python3 that signoff runs post scripts with does not have.
-    spec = importlib.util.spec_from_file_location(MEASUREMENT, ROOT / "pismo" / "measure" / "twotone.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[MEASUREMENT] = module
-    spec.loader.exec_module(module)
-    return module
-
-
-twotone = load_measurement()
 
 
 def ratio_db(numerator, denominator, quantity):

@@ -1,5 +1,5 @@
 * micromixer, written by blocks/micromixer/netlist.py from the hand-written top.spice and
-* bias_standin.spice and the library's subcircuits in cells/
+* bias.spice and the library's subcircuits in cells/
 .subckt micromixer VCC GND RF LOP LON IFP IFN PD
 
 * RF INPUT
@@ -29,61 +29,64 @@ Xloadp VCC IFP GND resistor_rppd
 Xloadn VCC IFN GND resistor_rppd
 
 * BIAS
-Xbias VCC GND BASE VLO VCAS micromixer_bias_standin
+Xbias VCC GND BASE VLO VCAS PD micromixer_bias
 
-* POWER-DOWN DEVICES, HELD OFF
-* The hold switches and the 2 ns precharge follower of the bias issue, at their sizes, so that node A
-* carries their load already. Their gates stay at GND until that issue drives them. PD is not used yet.
-Xhold_a A GND GND GND sg13_hv_nmos w=2u l=0.45u ng=1
-Xhold_ea EA GND GND GND sg13_hv_nmos w=2u l=0.45u ng=1
-Xhold_eb EB GND GND GND sg13_hv_nmos w=2u l=0.45u ng=1
-Xhold_c2 C2 GND GND GND sg13_hv_nmos w=2u l=0.45u ng=1
-Xhold_base BASE GND GND GND sg13_hv_nmos w=2u l=0.45u ng=1
+* POWER-DOWN SWITCHES
+* PD holds node A, the quad emitters and Q2's collector at ground. The precharge follower waits for the
+* wake-up issue at its size, with its gate at GND, so that node A carries its load already.
+Xhold_a A PD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
+Xhold_ea EA PD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
+Xhold_eb EB PD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
+Xhold_c2 C2 PD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
 Xfollower VCC GND A GND sg13_hv_nmos w=10u l=0.45u ng=1
 .ends micromixer
 
-* micromixer_bias_standin, an ideal stand-in for the reference until the bias issue draws it
-* An ideal PTAT voltage across four loop resistors gives IZ/4, and ideal current copies draw it from
-* VCC: once for the reference branch, four times for IZ into Q1's base and once for each diode stack.
-* The VLO and VCAS stacks are kit devices and follow the loop over temperature and corners.
-.subckt micromixer_bias_standin VCC GND BASE VLO VCAS
-.param ptat_volts = 0.0882
+.subckt micromixer_bias VCC GND BASE VLO VCAS PD
 
-* REFERENCE
-Bptat ptat GND V = ptat_volts*(temper+273.15)/300.15
-Vreference ptat reference 0
-Xreference reference GND GND standin_stack_resistor
-Freference VCC GND Vreference 1
-Fz VCC BASE Vreference 4
-Flo VCC VLO Vreference 1
-Fcascode VCC VCAS Vreference 1
+* PD INVERTER
+Xpd_inverterp PDB PD VCC VCC sg13_hv_pmos w=4u l=0.5u ng=1
+Xpd_invertern PDB PD GND GND sg13_hv_nmos w=2u l=0.5u ng=1
+
+* CURRENT COPIES
+* One finger carries the reference current. OUT1 feeds the PTAT core, OUT2 the start-up's sense
+* resistor, OUT3 IZ into the loop, OUT4 the VLO stack and OUT5 the VCAS stack.
+Xcopies PG QA SENSE BASE VLO VCAS VCC mirror_bias
+Xcopies_off PG PDB VCC VCC sg13_hv_pmos w=2u l=0.5u ng=1
+
+* PTAT CORE
+* Equal currents in a one-unit and an eight-unit device give VT ln 8 across the eight-unit
+* device's emitter resistor.
+Xptat_a QA GND GND device_ptat_a
+Xptat_b PG QA GND GND device_ptat_b
+
+* START-UP
+* The sense inverter runs from PDB, so with PD high it holds the start-up device off and draws
+* nothing. With PD low it turns the start-up device on until the reference carries about half
+* its current and the sense resistor lifts SENSE over the inverter's threshold.
+Xsense1 SENSE SENSEM GND resistor_sense
+Xsense2 SENSEM GND GND resistor_sense
+Xstart_inverterp START SENSE PDB VCC sg13_hv_pmos w=0.5u l=2u ng=1
+Xstart_invertern START SENSE GND GND sg13_hv_nmos w=4u l=0.5u ng=1
+Xstart PG START GND GND sg13_hv_nmos w=2u l=0.5u ng=1
+
+* HOLD SWITCHES
+Xhold_qa QA PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+Xhold_base BASE PD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
+Xhold_vcas VCAS PD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
+Xhold_vlo VLO PD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
 
 * VLO STACK
 * Three diodes and half a loop resistor's drop more than the loop, so Q1's collector stays at or
 * above its base at LO balance in every corner.
-Xlo1 VLO VLO lo1 GND npn13G2 Nx=1
-Xrlo1 lo1 lom1 GND standin_stack_resistor
-Xlo2 lom1 lom1 lo2 GND npn13G2 Nx=1
-Xrlo2 lo2 lom2 GND standin_stack_resistor
-Xlo3 lom2 lom2 lo3 GND npn13G2 Nx=1
-Xrlo3 lo3 lom3 GND standin_stack_resistor
-Xrlo4 lom3 lom4 GND rppd w=2u l=1.095u
-Xrlo5 lom4 GND GND rppd w=2u l=1.095u
+Xlo1 VLO LO1 GND device_stack
+Xlo2 LO1 LO2 GND device_stack
+Xlo3 LO2 LO3 GND device_stack
+Xlo_offset LO3 GND GND resistor_lo_offset
 
 * VCAS STACK
-Xcas1 VCAS VCAS cas1 GND npn13G2 Nx=1
-Xrcas1 cas1 casm1 GND standin_stack_resistor
-Xcas2 casm1 casm1 cas2 GND npn13G2 Nx=1
-Xrcas2 cas2 GND GND standin_stack_resistor
-.ends micromixer_bias_standin
-
-* Four 177 ohm rppd in series, 708 ohm at tt
-.subckt standin_stack_resistor A B SUB
-X1 A 1 SUB rppd w=2u l=1.095u
-X2 1 2 SUB rppd w=2u l=1.095u
-X3 2 3 SUB rppd w=2u l=1.095u
-X4 3 B SUB rppd w=2u l=1.095u
-.ends standin_stack_resistor
+Xcas1 VCAS CAS1 GND device_stack
+Xcas2 CAS1 GND GND device_stack
+.ends micromixer_bias
 
 * coupler_cmim, written by pismo from the generator's parameters, not from the layout
 .subckt coupler_cmim PLUS MINUS SUB
@@ -182,3 +185,72 @@ XR1 PLUS MINUS SUB rppd w=2u l=15.205u
 .subckt resistor_rppd PLUS MINUS SUB
 XR1 PLUS MINUS SUB rppd w=2u l=2.285u
 .ends resistor_rppd
+
+* mirror_bias, written by pismo from the generator's parameters, not from the layout
+.subckt mirror_bias IN OUT1 OUT2 OUT3 OUT4 OUT5 S
+XDUMMY_1 S S S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_1 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_2 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_3 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT4_1 OUT4 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_4 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_5 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT5_1 OUT5 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_6 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_7 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_8 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT1_1 OUT1 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XIN_1 IN IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT2_1 OUT2 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_9 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_10 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_11 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT5_2 OUT5 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_12 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_13 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT4_2 OUT4 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_14 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_15 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_16 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XDUMMY_2 S S S S sg13_hv_pmos w=10u l=1u ng=1
+.ends mirror_bias
+
+* device_ptat_a, written by pismo from the generator's parameters, not from the layout
+.subckt device_ptat_a C E SUB
+XDUMMY1 SUB SUB SUB SUB npn13G2 Nx=1
+XQ_1 C C E SUB npn13G2 Nx=1
+XDUMMY2 SUB SUB SUB SUB npn13G2 Nx=1
+.ends device_ptat_a
+
+* device_ptat_b, written by pismo from the generator's parameters, not from the layout
+.subckt device_ptat_b C B E SUB
+XDUMMY1 SUB SUB SUB SUB npn13G2 Nx=1
+XQ_1 C B E_ARRAY SUB npn13G2 Nx=1
+XQ_2 C B E_ARRAY SUB npn13G2 Nx=1
+XQ_3 C B E_ARRAY SUB npn13G2 Nx=1
+XQ_4 C B E_ARRAY SUB npn13G2 Nx=1
+XQ_5 C B E_ARRAY SUB npn13G2 Nx=1
+XQ_6 C B E_ARRAY SUB npn13G2 Nx=1
+XQ_7 C B E_ARRAY SUB npn13G2 Nx=1
+XQ_8 C B E_ARRAY SUB npn13G2 Nx=1
+XDUMMY2 SUB SUB SUB SUB npn13G2 Nx=1
+XRE1 E_ARRAY E SUB rppd w=2u l=13.58u
+.ends device_ptat_b
+
+* resistor_sense, written by pismo from the generator's parameters, not from the layout
+.subckt resistor_sense PLUS MINUS SUB
+XR1 PLUS MINUS SUB rppd w=0.5u l=35.96u
+.ends resistor_sense
+
+* device_stack, written by pismo from the generator's parameters, not from the layout
+.subckt device_stack C E SUB
+XDUMMY1 SUB SUB SUB SUB npn13G2 Nx=1
+XQ_1 C C E_ARRAY SUB npn13G2 Nx=1
+XDUMMY2 SUB SUB SUB SUB npn13G2 Nx=1
+XRE1 E_ARRAY E SUB rppd w=2u l=10.685u
+.ends device_stack
+
+* resistor_lo_offset, written by pismo from the generator's parameters, not from the layout
+.subckt resistor_lo_offset PLUS MINUS SUB
+XR1 PLUS MINUS SUB rppd w=2u l=5.21u
+.ends resistor_lo_offset

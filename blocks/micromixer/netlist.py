@@ -7,11 +7,11 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 CELLS = ROOT / "cells"
-PARTS = ("top.spice", "bias_standin.spice")
+PARTS = ("top.spice", "bias.spice")
 OUTPUT = HERE / "micromixer.spice"
 
 # Kit devices that the block places directly.
-KIT_DEVICES = {"npn13G2", "rppd", "cap_cmim", "sg13_hv_nmos"}
+KIT_DEVICES = {"npn13G2", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
 
 
 class NetlistError(RuntimeError):
@@ -53,7 +53,7 @@ def netlist():
         cells.append(path.read_text())
 
     head = ("* micromixer, written by blocks/micromixer/netlist.py from the hand-written top.spice and\n"
-            "* bias_standin.spice and the library's subcircuits in cells/\n")
+            "* bias.spice and the library's subcircuits in cells/\n")
     return head + "\n".join(parts + cells)
 
 

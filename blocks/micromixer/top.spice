@@ -27,15 +27,14 @@ Xloadp VCC IFP GND resistor_rppd
 Xloadn VCC IFN GND resistor_rppd
 
 * BIAS
-Xbias VCC GND BASE VLO VCAS micromixer_bias_standin
+Xbias VCC GND BASE VLO VCAS PD micromixer_bias
 
-* POWER-DOWN DEVICES, HELD OFF
-* The hold switches and the 2 ns precharge follower of the bias issue, at their sizes, so that node A
-* carries their load already. Their gates stay at GND until that issue drives them. PD is not used yet.
-Xhold_a A GND GND GND sg13_hv_nmos w=2u l=0.45u ng=1
-Xhold_ea EA GND GND GND sg13_hv_nmos w=2u l=0.45u ng=1
-Xhold_eb EB GND GND GND sg13_hv_nmos w=2u l=0.45u ng=1
-Xhold_c2 C2 GND GND GND sg13_hv_nmos w=2u l=0.45u ng=1
-Xhold_base BASE GND GND GND sg13_hv_nmos w=2u l=0.45u ng=1
+* POWER-DOWN SWITCHES
+* PD holds node A, the quad emitters and Q2's collector at ground. The precharge follower waits for the
+* wake-up issue at its size, with its gate at GND, so that node A carries its load already.
+Xhold_a A PD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
+Xhold_ea EA PD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
+Xhold_eb EB PD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
+Xhold_c2 C2 PD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
 Xfollower VCC GND A GND sg13_hv_nmos w=10u l=0.45u ng=1
 .ends micromixer

@@ -11,6 +11,7 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)(?:
 
 
 FLOATING_OHMS = 1e12
+TIE_OHMS = 1.0
 
 
 class NetlistError(ValueError):
@@ -36,10 +37,10 @@ def value(text, where):
 
 
 def resistance(text, where):
-    try:
-        return float(text)
-    except ValueError:
-        raise NetlistError(f"{where}: {text!r} is not a resistance") from None
+    match = NUMBER.match(text)
+    if not match:
+        raise NetlistError(f"{where}: {text!r} is not a resistance")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2).lower(), 1.0)
 
 
 def read(path):
@@ -75,6 +76,12 @@ def read(path):
             if len(words) != 4 or words[2] != "0" or resistance(words[3], where) < FLOATING_OHMS:
                 raise NetlistError(f"{where}: a floating-net tie needs a net, ground and at least "
                                    f"{FLOATING_OHMS:g} ohm: {line.strip()!r}")
+        elif head.startswith("rsubstrate"):
+            # A cell with no substrate tie of its own, such as a PMOS group in its n-well ring, gets its
+            # substrate net tied to ground through 1 milliohm, which carries no wiring either.
+            if len(words) != 4 or words[2] != "0" or resistance(words[3], where) > TIE_OHMS:
+                raise NetlistError(f"{where}: a substrate tie needs a net, ground and at most {TIE_OHMS:g} ohm: "
+                                   f"{line.strip()!r}")
         else:
             raise NetlistError(f"{where}: unread line {line.strip()!r}")
     if found is None:

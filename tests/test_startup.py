@@ -1,0 +1,272 @@
+import importlib.util
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy
+import pytest
+
+from pismo.measure.twotone import MeasureError, amplitude
+
+from post_script import run_post_script
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "micromixer" / "startup.py"
+STARTUP_DECK = ROOT / "benches" / "micromixer" / "startup.sp"
+POWERDOWN_DECK = ROOT / "benches" / "micromixer" / "powerdown.sp"
+CONFIGURATION = ROOT / "signoff" / "micromixer.toml"
+CASES = Path(__file__).parent / "cases"
+
+spec = importlib.util.spec_from_file_location("startup_bench", SCRIPT)
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+RUNS = ("slow", "fast", "settled")
+FILES = ("startup_slow.txt", "startup_fast.txt", "startup_settled.txt")
+
+
+# SYNTHETIC RUNS
+
+# The RF pin carries 17 mV at 20 GHz and the IF 53.6 mV at 1 GHz, 3.1529 or 9.9743 dB.
+RF_VOLTS = 0.017
+IF_VOLTS = 0.0536
+HAND_GAIN_DB = 9.9743
+
+
+def uneven_times(stop, longest, seed=11):
+    # Steps between a fifth of the longest and the longest, ending on the stop and starting 50 ps before the window.
+    steps = numpy.random.default_rng(seed).uniform(0.2, 1.0, int(2 * (bench.WINDOW + 50e-12) / longest) + 10) * longest
+    times = stop - numpy.concatenate([[0], numpy.cumsum(steps)])
+    times = times[times >= stop - bench.WINDOW - 50e-12]
+    return times[::-1]
+
+
+def table(gain_db=HAND_GAIN_DB, if_volts=None, stop=10.065e-6, longest=bench.LONGEST_STEP):
+    times = uneven_times(stop, longest)
+    output = RF_VOLTS * 10 ** (gain_db / 20) if if_volts is None else if_volts
+    intermediate = output * numpy.cos(2 * numpy.pi * 1.0e9 * times + 0.4)
+    intermediate += 2e-3 * numpy.cos(2 * numpy.pi * 19.0e9 * times)
+    return {
+        "time": times,
+        "v(ifp)": 2.8 + intermediate / 2,
+        "v(ifn)": 2.8 - intermediate / 2,
+        "v(rfpin)": 0.9 + RF_VOLTS * numpy.cos(2 * numpy.pi * 20.0e9 * times - 1.1),
+    }
+
+
+def tables(slow=HAND_GAIN_DB, fast=HAND_GAIN_DB, settled=HAND_GAIN_DB):
+    return {"slow": table(slow), "fast": table(fast, stop=165e-9), "settled": table(settled, stop=165e-9)}
+
+
+def figures(found):
+    return dict(bench.measure(found))
+
+
+def write(path, found):
+    header = "time" + "".join(f" {name}" for name in found if name != "time")
+    numpy.savetxt(path, numpy.column_stack(list(found.values())), fmt="% .12e", header=header, comments=" ")
+    return path
+
+
+# FIGURES AGAINST HAND VALUES
+
+def test_gain_is_the_if_tone_over_the_rf_pin():
+    found = figures(tables())
+    assert 20 * math.log10(IF_VOLTS / RF_VOLTS) == pytest.approx(HAND_GAIN_DB, abs=1e-4)
+    for name in ("gain_db", "gain_fast_db", "gain_settled_db"):
+        assert found[name] == pytest.approx(20 * math.log10(IF_VOLTS / RF_VOLTS), abs=0.01)
+
+
+def test_figures_come_in_their_order():
+    found = bench.measure(tables(slow=9.9, fast=10.0, settled=10.05))
+    assert [name for name, _ in found] == ["gain_db", "gain_fast_db", "gain_settled_db"]
+    assert [value for _, value in found] == pytest.approx([9.9, 10.0, 10.05], abs=0.01)
+
+
+def test_resampling_loses_under_0_05_db_on_the_fundamentals():
+    # The steps reach the longest that the script allows, and the loss is measured against the exact tones.
+    times = uneven_times(1e-6, bench.LONGEST_STEP, seed=5)
+    start = times[-1] - bench.WINDOW
+    count = round(bench.WINDOW / bench.STEP)
+    losses = {}
+    for frequency in (1.0e9, 19.0e9, 20.0e9):
+        exact = numpy.cos(2 * numpy.pi * frequency * times + 0.7)
+        samples = bench.resample(times, exact, start, count)
+        losses[frequency] = 20 * math.log10(amplitude(samples, bench.STEP, frequency))
+    assert all(abs(loss) < 0.05 for loss in losses.values()), losses
+
+    # Linear interpolation over the same steps loses about 0.1 dB at 20 GHz, which the check must see.
+    grid = start + bench.STEP * numpy.arange(count)
+    linear = numpy.interp(grid, times, numpy.cos(2 * numpy.pi * 20.0e9 * times + 0.7))
+    assert abs(20 * math.log10(amplitude(linear, bench.STEP, 20.0e9))) > 0.05
+
+
+# AGREEMENT WITH THE SETTLED RUN
+
+@pytest.mark.parametrize("run", ["slow", "fast"])
+@pytest.mark.parametrize("sense", [1, -1])
+def test_a_ramp_just_past_0_2_db_fails(run, sense):
+    with pytest.raises(MeasureError, match=f"the {run} ramp's gain .* more than 0.2 dB"):
+        figures(tables(**{run: HAND_GAIN_DB + sense * 0.21}))
+
+
+@pytest.mark.parametrize("run", ["slow", "fast"])
+@pytest.mark.parametrize("sense", [1, -1])
+def test_a_ramp_just_inside_0_2_db_passes(run, sense):
+    found = figures(tables(**{run: HAND_GAIN_DB + sense * 0.19}))
+    name = "gain_db" if run == "slow" else "gain_fast_db"
+    assert found[name] - found["gain_settled_db"] == pytest.approx(sense * 0.19, abs=0.005)
+
+
+@pytest.mark.parametrize("run", RUNS)
+def test_a_block_that_never_starts_fails(run):
+    found = tables()
+    found[run] = table(if_volts=1e-3, stop=found[run]["time"][-1])
+    with pytest.raises(MeasureError, match=f"the {run} run's IF amplitude is 1.000 mV"):
+        figures(found)
+
+
+def test_no_run_starting_fails_although_the_gains_agree():
+    found = {run: table(if_volts=1e-4) for run in RUNS}
+    with pytest.raises(MeasureError, match="under the 5 mV of a block that started"):
+        figures(found)
+
+
+# REFUSED INPUT
+
+def test_a_run_short_of_the_window_fails():
+    found = tables()
+    found["fast"] = {name: values[len(values) // 2:] for name, values in found["fast"].items()}
+    with pytest.raises(MeasureError, match="the fast run covers .* short of the 10 ns window"):
+        figures(found)
+
+
+def test_a_step_past_the_longest_fails():
+    found = tables()
+    found["settled"] = table(stop=165e-9, longest=2 * bench.LONGEST_STEP)
+    with pytest.raises(MeasureError, match="over the 4 ps that the resampling allows"):
+        figures(found)
+
+
+def test_a_missing_column_fails():
+    found = tables()
+    del found["slow"]["v(rfpin)"]
+    with pytest.raises(MeasureError, match=r"the slow run has no column v\(rfpin\)"):
+        figures(found)
+
+
+# COMMAND LINE
+
+def run(*arguments, folder=None):
+    return run_post_script(SCRIPT, *arguments, folder=folder)
+
+
+def write_runs(folder, found):
+    for run_name, name in zip(RUNS, FILES):
+        write(folder / name, found[run_name])
+
+
+def refused(done, words):
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert done.stderr.startswith("startup bench: ")
+    assert words in done.stderr
+
+
+def test_signoff_run_prints_every_figure(tmp_path):
+    write_runs(tmp_path, tables())
+    done = run(*FILES, folder=tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert list(printed) == ["gain_db", "gain_fast_db", "gain_settled_db"]
+    for value in printed.values():
+        assert float(value) == pytest.approx(HAND_GAIN_DB, abs=0.01)
+
+
+def test_a_failed_ramp_prints_nothing(tmp_path):
+    write_runs(tmp_path, tables(slow=HAND_GAIN_DB - 0.21))
+    refused(run(*FILES, folder=tmp_path), "the slow ramp's gain")
+
+
+@pytest.mark.parametrize("absent", FILES)
+def test_a_missing_file_fails(tmp_path, absent):
+    write_runs(tmp_path, tables())
+    (tmp_path / absent).unlink()
+    refused(run(*FILES, folder=tmp_path), f"{absent}: no waveform file")
+
+
+def test_a_garbled_file_fails(tmp_path):
+    write_runs(tmp_path, tables())
+    shutil.copy(CASES / "startup_garbled.txt", tmp_path / "startup_fast.txt")
+    refused(run(*FILES, folder=tmp_path), "startup_fast.txt line 4: '2.79x' is not a number")
+
+
+def test_a_short_file_fails(tmp_path):
+    write_runs(tmp_path, tables())
+    shutil.copy(CASES / "startup_short.txt", tmp_path / "startup_settled.txt")
+    refused(run(*FILES, folder=tmp_path), "the settled run covers 0.004 ns, short of the 10 ns window")
+
+
+def test_an_empty_file_fails(tmp_path):
+    write_runs(tmp_path, tables())
+    (tmp_path / "startup_slow.txt").write_text("")
+    refused(run(*FILES, folder=tmp_path), "startup_slow.txt: empty file")
+
+
+# NGSPICE AGAINST THE DECKS
+
+# The stand-in multiplies the RF pin by the LO pins' difference and by VCC over vdd, with a gain of 10.
+# The LO pins see no load, so their difference is 0.448276 V, and the IF at 1 GHz is
+# 10 * 0.448276 / 2 = 2.24138 times the RF pin, 7.0103 dB, once VCC stands at vdd.
+MIXER = """
+.param vdd = 3.3
+.subckt micromixer VCC GND RF LOP LON IFP IFN PD
+Cpin RF GND 100f
+Bif IFP IFN v = 10 * v(RF) * (v(LOP) - v(LON)) * v(VCC) / {vdd}
+Rcommon IFN VCC 1k
+Rpd PD GND 1meg
+.ends micromixer
+"""
+HAND_MIXER_GAIN_DB = 7.0103
+
+
+def simulate(deck, folder, stand_in):
+    # signoff adds the configuration's options, and the deck's step control rests on its reltol.
+    options = re.search(r'(?m)^options = "(.*)"$', CONFIGURATION.read_text())[1]
+    title, rest = deck.read_text().split("\n", 1)
+    (folder / deck.name).write_text(f"{title}\n.option {options}\n{stand_in}\n{rest}")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout
+
+
+def test_startup_deck_gives_the_hand_gain(tmp_path):
+    simulate(STARTUP_DECK, tmp_path, MIXER)
+    done = run(*FILES, folder=tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    for value in printed.values():
+        assert float(value) == pytest.approx(HAND_MIXER_GAIN_DB, abs=0.01)
+
+
+# The stand-in draws 3.3 V / 33 kohm = 100 uA from VCC and 3.3 V / 330 kohm = 10 uA from PD, 110 uA.
+# Its 1 pF from LOP to VCC carries about 3.8 mA of LO current through the supply, which the window averages out.
+LEAKY = """
+.param vdd = 3.3
+.subckt micromixer VCC GND RF LOP LON IFP IFN PD
+Rsupply VCC GND 33k
+Rpd PD GND 330k
+Clo LOP VCC 1p
+Rif IFP VCC 1k
+Rifn IFN VCC 1k
+.ends micromixer
+"""
+
+
+def test_powerdown_deck_gives_the_hand_current(tmp_path):
+    output = simulate(POWERDOWN_DECK, tmp_path, LEAKY)
+    found = re.search(r"^ipd_ua\s*=\s*(\S+)", output, re.MULTILINE)
+    assert found, output
+    assert float(found[1]) == pytest.approx(110.0, abs=0.05)

@@ -31,7 +31,7 @@ Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOF
 | `pismo/` | the library: kit data, the cell type, the npn13G2 array, pair, quad, HBT and MOS mirror, rppd resistor, cap_cmim coupler and guard-ring generators, pictures, the closed-form IIP3 model (`pismo/theory`), the measurements (`pismo/measure`) and our own layout rules (`pismo/rules`) |
 | `cells/` | the subcircuits that the generators write, committed and compared with each build |
 | `signoff/` | `primitives.toml`, `micromixer.toml`, the locked limits and `pending` |
-| `blocks/micromixer/` | the micromixer's hand-written top, its bias stand-in, the script that writes its schematic and its description |
+| `blocks/micromixer/` | the micromixer's hand-written top and bias, the script that writes its schematic, and its description |
 | `benches/` | ngspice decks of the primitives' rows and of the micromixer, with the twotone post script |
 | `studies/` | study decks and their Makefiles, the IIP3 study in `studies/iip3` with its report `doc/studies/iip3.md` |
 | `tests/` | pytest tests |

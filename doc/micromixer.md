@@ -1,8 +1,8 @@
-# Micromixer RF core on the schematic
+# Micromixer on the schematic
 
-The micromixer's schematic is `blocks/micromixer/micromixer.spice`: the RF coupler, Q1, the Q3 and Q2 mirror, the cascode QC2, the loop QB1 and QB2 with Q1's base bypass, the quad with its LO couplers and bias resistors, the loads, and the held-off power-down devices on node A, EA, EB, Q2's collector and Q1's base. `blocks/micromixer/README.md` lists each part, its cell and its size. The bias is an ideal stand-in until the bias issue, so these figures are of the RF core on ideal bias.
+The micromixer's schematic is `blocks/micromixer/micromixer.spice`: the RF coupler, Q1, the Q3 and Q2 mirror, the cascode QC2, the loop QB1 and QB2 with Q1's base bypass, the quad with its LO couplers and bias resistors, the loads, the power-down switches and the bias with its PTAT reference, start-up and diode stacks. `blocks/micromixer/README.md` lists each part, its cell and its size. The block holds no ideal element.
 
-We ran both benches on the schematic with signoff at every corner of `signoff/micromixer.toml` and over 8 mismatch samples at tt:
+We ran both RF benches on the schematic with signoff at every corner of `signoff/micromixer.toml` and over 8 mismatch samples at tt:
 
     signoff sim signoff/micromixer.toml twotone --schematic
     signoff sim signoff/micromixer.toml sparam --schematic
@@ -22,49 +22,82 @@ The post script takes the IF differential signal, the RF pin, the supply current
 
 | figure | tt | slow_hot | fast_cold | fast_hot | slow_cold | 8 samples at tt | limit | least margin |
 |---|---|---|---|---|---|---|---|---|
-| icc_ma (mA) | 3.868 | 4.743 | 3.229 | 5.604 | 2.778 | 3.730 to 3.944 | ≤ 6 | 0.40 mA at fast_hot |
-| gain_db (dB) | 10.52 | 10.04 | 10.79 | 10.86 | 9.96 | 10.27 to 10.59 | ≥ 6 | 3.96 dB at slow_cold |
-| iip3_dbm (dBm) | 3.37 | 6.08 | 0.77 | 8.28 | -1.64 | 2.92 to 3.68 | ≥ -2 | 0.36 dB at slow_cold |
-| s11_db (dB) | -14.23 | -14.12 | -13.96 | -13.38 | -14.67 | | ≤ -10 | 3.38 dB at fast_hot |
-| vce_max_v (V) | 1.053 | 0.959 | 1.104 | 0.982 | 1.100 | 1.046 to 1.068 | ≤ 1.6, stretch ≤ 1.4 | 0.30 V to the stretch at fast_cold |
-| lo_if_db (dB), stretch | 35.42 | 37.48 | 34.03 | 34.05 | 36.78 | 32.45 to 40.69 | ≥ 40 over 8 samples | missed by 7.55 dB |
-| floor_margin_db (dB) | 40.5 | 42.6 | 37.5 | 41.5 | 42.6 | 38.2 to 40.9 | ≥ 20 | 17.5 dB at fast_cold |
+| icc_ma (mA) | 3.848 | 4.537 | 3.275 | 5.794 | 2.661 | 3.323 to 4.147 | ≤ 6 | 0.21 mA at fast_hot |
+| gain_db (dB) | 10.71 | 10.17 | 10.99 | 11.06 | 10.11 | 10.34 to 10.89 | ≥ 6 | 4.11 dB at slow_cold |
+| iip3_dbm (dBm) | 3.91 | 5.90 | 1.90 | 9.49 | -2.07 | 1.82 to 5.04 | ≥ -2 | missed by 0.07 dB at slow_cold |
+| s11_db (dB) | -14.58 | -14.55 | -14.10 | -13.49 | -15.15 | | ≤ -10 | 3.49 dB at fast_hot |
+| vce_max_v (V) | 1.094 | 0.890 | 1.129 | 0.996 | 1.070 | 1.039 and up | ≤ 1.6, stretch ≤ 1.4 | 0.27 V to the stretch at fast_cold |
+| lo_if_db (dB), stretch | 38.95 | 42.43 | 37.62 | 38.07 | 40.79 | 35.21 to 47.08 | ≥ 40 over 8 samples | missed by 4.79 dB |
+| floor_margin_db (dB) | 40.3 | 43.5 | 36.3 | 37.5 | 43.4 | 38.5 to 40.3 | ≥ 20 | 16.3 dB at fast_cold |
 
-Every binding row that the two benches measure is met on the schematic at every corner and sample. The stretch row lo_if_isolation is missed. Over the 8 samples it spreads from 32.5 dB to 40.7 dB, so mismatch sets most of it, and we did not separate its causes. The rows stay in `signoff/pending` until the layout is drawn and extracted.
+Every binding row that the two benches measure is met on the schematic at every corner and sample but one. IIP3 misses at slow_cold by 0.07 dB. The stretch row lo_if_isolation is missed. Over the 8 samples it spreads from 35.2 dB to 47.1 dB, so mismatch sets most of it, and we did not separate its causes. Every row stays in `signoff/pending` until the layout is drawn and extracted.
 
-IIP3 is the tightest binding row. At the study's Iq of 1.3 mA it read -2.35 dBm at slow_cold, a miss by 0.35 dB, so the stand-in now gives 1.5 mA at tt. In direct ngspice runs of the twotone deck at slow_cold, 10 % more current gave -1.97 dBm and 20 % more gave -1.25 dBm, while taking the VLO stack's 354 ohm offset out moved it by under 0.01 dB. So the cold corners are short of current, not of headroom.
+### IIP3 at slow_cold
+
+IIP3 is the tightest binding row, and the supply current at fast_hot is the next. Each step below was a twotone run at slow_cold, the last ones by `signoff sim ... --corner slow_cold`.
+
+| attempt | bias | Iq at tt | IIP3 at slow_cold | supply at fast_hot |
+|---|---|---|---|---|
+| 1 | ideal PTAT stand-in | 1.30 mA | -2.35 dBm | 4.87 mA |
+| 2 | stand-in, 10 % more current | 1.43 mA | -1.97 dBm | |
+| 3 | stand-in | 1.50 mA | -1.64 dBm | 5.60 mA |
+| 4 | the drawn PTAT reference, stacks at four fingers | 1.50 mA | -2.63 dBm | 5.78 mA |
+| 5 | the drawn reference 4 % higher, stacks at two fingers | 1.55 mA | -2.07 dBm | 5.79 mA |
+
+In direct ngspice runs at slow_cold, moving VLO or VCAS by the stack offsets changed IIP3 by under 0.01 dB, so the cold corners are short of current, not of headroom. The drawn reference follows VT ln 8 / R a little more steeply than the ideal one (4.5 % over the law at -40 C and 8.9 % at 125 C, `tests/test_bias.py`), so it gives less current cold and more hot than the stand-in did. More current at tt would pass the supply row at fast_hot, so the next step is a reference with a flatter temperature law, part PTAT and part VBE over a resistor. Until then the row stays in `signoff/pending` with -2.07 dBm.
+
+## Power-down and start-up
+
+`benches/micromixer/powerdown.sp` holds PD and VCC at the corner's supply with the LO running and takes the mean current from VCC and the PD pin over 190 LO periods, 10 ns after the LO starts. `benches/micromixer/startup.sp` holds PD at 0 V and ramps VCC from 0 V, once in 10 us and once in 100 ns, starts the LO and one RF tone 50 ns after the ramp, and compares the gain with a settled run from the operating point in the same deck. `benches/micromixer/startup.py` fails when either ramp's gain lies more than 0.2 dB from the settled gain or the IF stays under 5 mV.
+
+    signoff sim signoff/micromixer.toml powerdown --schematic
+    signoff sim signoff/micromixer.toml startup --schematic
+
+| figure | tt | slow_hot | fast_cold | fast_hot | slow_cold | limit |
+|---|---|---|---|---|---|---|
+| ipd_ua (uA) | 0.000199 | 0.00413 | 0.000375 | 0.0125 | 0.000140 | ≤ 1 |
+| gain_db after the 10 us ramp (dB) | 10.718 | 10.168 | 11.005 | 11.056 | 10.149 | ≥ 6 |
+| gain_fast_db after the 100 ns ramp (dB) | 10.717 | 10.164 | 11.004 | 11.055 | 10.113 | within 0.2 dB of settled |
+| gain_settled_db (dB) | 10.718 | 10.168 | 11.005 | 11.056 | 10.149 | |
+
+Both rows are met at every corner. The block starts on PD's level with the supply ramping under it, and it sleeps at 12.5 nA at worst, since with PD high the copies' gate sits at VCC and the thick-oxide switches hold every bias node at ground. A DC operating point at tt with PD high and no LO gives 0.2018 nA against the bench's 0.1989 nA.
 
 ## Second computations
+
+The first five rows come from the runs with the ideal bias stand-in at Iq 1.5 mA, before the drawn bias replaced it.
 
 | figure | simulated | second computation | agreement |
 |---|---|---|---|
 | gain at tt | 10.52 dB | (2/π) times one side's load (330 ohm, 1 kohm and 100 fF at 1 GHz, 245.2 ohm) times the current into Rin per pin volt, from the port impedance below: 11.45 dB | the quad's switching at 19 GHz costs 0.93 dB |
 | S11 at 20.0 GHz, tt | AC port impedance 38.61 - j12.92 ohm, -14.32 dB | twotone's port impedance at 20.0 GHz with the LO running, 38.47 - j13.08 ohm, -14.20 dB | 0.12 dB |
 | IIP3 at tt | 3.37 dBm | closed-form RF stage at Iq 1.5 mA and RE 59 ohm, 10.34 dBm | the block lies 6.97 dB under the RF stage alone, which we read as the quad's share plus the model's error on npn13G2 (-0.3 dB to -0.5 dB at g near 3 in the IIP3 study) |
-| icc at tt | 3.868 mA | the IIP3 study's DC run drew 3.347 mA at Iq 1.3 mA, so 3.86 mA at 1.5 mA | 0.2 % |
+| icc at tt | 3.868 mA with the stand-in at Iq 1.5 mA | the IIP3 study's DC run drew 3.347 mA at Iq 1.3 mA, so 3.86 mA at 1.5 mA | 0.2 % |
 | vce_max at tt | 1.053 V | the study's DC run at tt and 3.3 V, largest VCE at LO balance 1.055 V (the quad) | 2 mV |
+| reference current | 23.66 uA, 30.65 uA and 41.02 uA at -40 C, 27 C and 125 C, with the first sized PTAT resistor of 1.86 kohm | VT ln 8 over the same rppd body simulated alone, 22.64 uA, 28.91 uA and 37.66 uA | 4.5 %, 6.0 % and 8.9 % over the law (`tests/test_bias.py` holds 10 %) |
 
-The port impedance gives node A's load too. Taking the coupler's -j3.98 ohm off the AC figure leaves 40.7 ohm in parallel with 45 fF, the bottom plate on the pin side counted as if it sat on node A. That is under the 75 fF of the plan, and `doc/studies/iip3/s11-window.md` keeps -11 dB for Rin from 35.75 ohm to 53.75 ohm even at 75 fF. So the schematic keeps S11 at least 3.38 dB under its limit, more than the 1 dB that W5 asks.
+The port impedance gives node A's load too. Taking the coupler's -j3.98 ohm off the AC figure leaves 40.7 ohm in parallel with 45 fF, the bottom plate on the pin side counted as if it sat on node A. That is under the 75 fF of the plan, and `doc/studies/iip3/s11-window.md` keeps -11 dB for Rin from 35.75 ohm to 53.75 ohm even at 75 fF. So the schematic keeps S11 at least 3.38 dB under its limit with the stand-in and 3.49 dB with the drawn bias, more than the 1 dB that W5 asks.
 
 ## Run time
 
-One twotone run at tt, with the study's Iq of 1.3 mA, took 51 s on one thread for 60,000 steps of 0.25 ps (ngspice 45, run directly on the deck). `signoff sim` ran the 13 twotone runs of the table in 1 min 53 s on 8 cores. A whole `signoff run signoff/micromixer.toml` with the fault entry took about 3 minutes here.
+One twotone run at tt, with the stand-in bias and Iq of 1.3 mA, took 51 s on one thread for 60,000 steps of 0.25 ps (ngspice 45, run directly on the deck). `signoff sim` ran the 13 twotone runs of the table in about 2 minutes on 8 cores. The startup bench is the slowest. One corner took 549 s on one thread at tt, of which the 100 ns ramp took 423 s, so the five corners take about 10 minutes on 8 cores and about 25 minutes on 2.
 
 ## The fault translinear_half_area
 
-`tests/faults/translinear_half_area.patch` halves the signal side of the loop in the schematic, Q1 and Q3 from six units to three with their resistors unchanged, as the IIP3 study chose. In a patched copy, `signoff sim signoff/micromixer.toml twotone --schematic` gave:
+`tests/faults/translinear_half_area.patch` halves the signal side of the loop in the schematic, Q1 and Q3 from six units to three with their resistors unchanged, as the IIP3 study chose. In a patched copy with the drawn bias, `signoff sim signoff/micromixer.toml twotone --schematic` gave:
 
 | figure | design | fault | worst corner |
 |---|---|---|---|
-| gain_db | 9.96 dB | 9.41 dB | slow_cold |
-| iip3_dbm | -1.64 dBm | -2.07 dBm | slow_cold |
-| icc_ma | 5.60 mA | 5.20 mA | fast_hot |
-| lo_if_db over 8 samples | 32.45 dB | 20.60 dB | tt |
+| gain_db | 10.11 dB | 9.56 dB | slow_cold |
+| iip3_dbm | -2.07 dBm | -2.56 dBm | slow_cold |
+| icc_ma | 5.79 mA | 5.37 mA | fast_hot |
+| lo_if_db, nominal corners | 37.62 dB | 19.86 dB | fast_hot |
 
-The gain falls by 0.47 dB at tt and stays 3.4 dB over its row, so conversion_gain does not catch the fault, as the study predicted. The fault entry fails the iip3 row, by 0.07 dB, and halves the LO isolation. signoff cannot judge the entry yet in any case, since conversion_gain has no layout to be met on. The miss stays in `signoff/pending` and the design is unchanged.
+The gain falls by 0.45 dB at tt and stays 3.6 dB over its row, so conversion_gain does not catch the fault, as the study predicted. signoff cannot judge the entry yet in any case, since conversion_gain has no layout to be met on. The miss stays in `signoff/pending` and the design is unchanged.
 
 ## Not done
 
-- The bias is ideal and PD drives nothing. The wakeup, powerdown, startup and noise benches are not written.
+- IIP3 at slow_cold misses by 0.07 dB, and the reference with a flatter temperature law is not drawn.
+- VLO has no wake level, node A no running precharge and the power-down entry no sequence. The wakeup and noise benches are not written, and the startup bench has no device-voltage scan. All are the wake-up issue's.
+- ipd_ua is not compared with a sum of every device's current in the power-down operating point, only with that operating point's total.
 - No layout, so no extracted figure.
 - The crossings outside CI were not run.

@@ -85,6 +85,12 @@ The micromixer's schematic places cells of its own sizes, which the catalogue ho
 | `coupler_lo` | `coupler(1e-12, bottom="PLUS")` | one cap_cmim | p | [coupler_lo](cells/coupler_lo.png) |
 | `coupler_bypass` | `coupler(1e-12)` | one cap_cmim | p | [coupler_bypass](cells/coupler_bypass.png) |
 | `resistor_lo_bias` | `resistor(2000, width=2)` | one rppd | p | [resistor_lo_bias](cells/resistor_lo_bias.png) |
+| `device_ptat_a` | `npn_device(1, diode=True)` | 1 npn13G2 unit | p | [device_ptat_a](cells/device_ptat_a.png) |
+| `device_ptat_b` | `npn_device(8, degeneration=1790)` | 8 npn13G2 units over one rppd body of 2 um by 13.58 um | p | [device_ptat_b](cells/device_ptat_b.png) |
+| `device_stack` | `npn_device(1, degeneration=1416, diode=True)` | 1 npn13G2 unit over one rppd body of 2 um by 10.685 um | p | [device_stack](cells/device_stack.png) |
+| `resistor_lo_offset` | `resistor(708, width=2)` | one rppd | p | [resistor_lo_offset](cells/resistor_lo_offset.png) |
+| `resistor_sense` | `resistor(18400, width=0.5)` | one rppd, w 0.5 um, l 35.96 um | p | [resistor_sense](cells/resistor_sense.png) |
+| `mirror_bias` | `mos_mirror(device="sg13_hv_pmos", input_fingers=1, output_fingers=[1, 1, 16, 2, 2], width=10.0, length=1.0)` | 1 + 22 fingers of 10 um by 1 um in one row, a dummy at each end | n | [mirror_bias](cells/mirror_bias.png) |
 
 The sample sizes are those of the micromixer: the loop's six-unit devices, the bias mirror's 100 uA, the 330 ohm load and the 2 pF RF coupler with its bottom plate on the pin side. The HBT mirror has six units a side because two units a side missed the 2 % row at fast_hot (2.61 % on the schematic), mostly from self-heating. The MOS mirror runs at 0.27 V overdrive, since at 0.2 V its ratio error reached the 5 % row at fast_cold.
 
@@ -96,6 +102,7 @@ The sample sizes are those of the micromixer: the loop's six-unit devices, the b
 | HBT mirror | HELPER | the beta helper's collector, with `helper=True` |
 | MOS mirror | IN | input drains and the gates |
 | MOS mirror | OUT | output drains |
+| MOS mirror | OUT1 to OUTn | drains of each output, with a list of output counts |
 | MOS mirror | S | sources, body and ring |
 | MOS mirror | CAS, DRAIN_IN, DRAIN_OUT | cascode gates and the drains under the cascode, with `cascode=True` |
 | resistor | PLUS, MINUS | the two ends, on Metal1 |
@@ -105,6 +112,7 @@ The sample sizes are those of the micromixer: the loop's six-unit devices, the b
 | HBT mirror, device, resistor, coupler | SUB | the substrate ring |
 
 - `hbt_mirror(input_units, output_units, degeneration=None, helper=False)` draws 1:1 up to 1:8 in units, common-centroid except for two odd counts, and in two rows when both counts are even and the total passes 12. A helper must sit on the row's axis. With `degeneration = R`, the input emitters reach E through R of rppd and the output emitters through R x input_units / output_units. Each resistor is 2 um wide, drawn as one body or the fewest equal parallel bodies that reach the kit's 0.5 um, and lies from 20 ohm to 20 kohm. Both sit beside the array inside its ring, with E on their Metal3 bus. With degeneration a helper takes a row of dummies of its own on the axis, since a row carries two emitter nets.
+- With a list for `output_fingers`, `mos_mirror` gives each output its own drain track and pin, OUT1 to OUTn, up to eight outputs in one row of at most 64 fingers. Every even count is mirrored about the row's centre and an odd count leaves one finger in the middle, so the cell is common-centroid only when at most one count is odd. A list with `cascode=True` is refused.
 - `npn_device(units, degeneration=None, diode=False)` draws one npn13G2 device of 1 to 24 units, in one row up to 12 and in two equal rows above that. With `degeneration = R` the emitters reach E through R of rppd, sized and drawn as in the HBT mirror. With `diode=True` the base joins the collector inside the cell.
 - `mos_mirror(device, input_fingers, output_fingers, width, length, cascode=False)` takes sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos or sg13_hv_pmos. Each finger is its own diffusion and its own instance, so odd counts such as 1:3 build. The sg13_hv variants sit under one thick-oxide marker, and PMOS mirrors get an n-well tie ring.
 - `resistor(value, width=2.0, segments=1, connection="series")` sizes each body from the kit's rppd model, R = 260 l/(w + 0.012) + 70/w ohm with lengths in um at tt, and takes 20 ohm to 20 kohm as one body or as equal segments in series or parallel.
@@ -168,6 +176,12 @@ From `signoff run signoff/primitives.toml` as run by `make check`, with DRC, LVS
 | coupler_lo | 971.6 | 14.6 |
 | coupler_bypass | 971.6 | 14.6 |
 | resistor_lo_bias | 98.3 | 5.9 |
+| device_ptat_a | 360.2 | 21.5 |
+| device_ptat_b | 1916.6 | 77.9 |
+| device_stack | 620.9 | 26.4 |
+| resistor_lo_offset | 50.3 | 2.9 |
+| resistor_sense | 136.0 | 6.2 |
+| mirror_bias | 1192.0 | 137.8 |
 
 ## Not done yet
 

@@ -1,10 +1,10 @@
 # Micromixer
 
-The micromixer is the first block built from the library. Its circuit, ports, specification, corners and budgets are those of the project's architecture note ("pismo-cells architecture", sections The micromixer and Budgets). The schematic of the RF core exists and runs the twotone and sparam benches. Its bias is still an ideal stand-in. This note gives the schematic's parts and sizes, then the rules that the design and its benches take on from the second design review.
+The micromixer is the first block built from the library. Its circuit, ports, specification, corners and budgets are those of the project's architecture note ("pismo-cells architecture", sections The micromixer and Budgets). The schematic of the block exists with its RF core and its bias, and runs the twotone, sparam, powerdown and startup benches. This note gives the schematic's parts and sizes, then the rules that the design and its benches take on from the second design review.
 
 ## Schematic
 
-`top.spice` is the hand-written block. `netlist.py` writes `micromixer.spice`, the schematic that signoff reads, from `top.spice`, `bias_standin.spice` and the library's subcircuits in `cells/`, in the order the block names them. `tests/test_block.py` fails when the committed netlist differs from what the script writes.
+`top.spice` is the hand-written block. `netlist.py` writes `micromixer.spice`, the schematic that signoff reads, from `top.spice`, `bias.spice` and the library's subcircuits in `cells/`, in the order the block names them. `tests/test_block.py` fails when the committed netlist differs from what the script writes.
 
 | part | cell | size | reason |
 |---|---|---|---|
@@ -18,11 +18,25 @@ The micromixer is the first block built from the library. Its circuit, ports, sp
 | LO couplers | `coupler_lo` | 1 pF, bottom plate on the LO pin | 8.4 ohm at 19 GHz |
 | quad base resistors | `resistor_lo_bias` | 2.0 kohm | |
 | RL | `resistor_rppd` | 330 ohm | gain with the IF load |
-| hold switches, follower | kit sg13_hv_nmos | 2 um and 10 um by 0.45 um, gates at GND | the load of the next issue's devices on node A, EA, EB, Q2's collector and Q1's base |
+| hold switches | kit sg13_hv_nmos | 2 um by 0.45 um, gates on PD | hold node A, EA, EB and Q2's collector in power-down |
+| precharge follower | kit sg13_hv_nmos | 10 um by 0.45 um, gate at GND | its load on node A until the wake-up issue drives it |
 
-Iq is 1.5 mA at tt and 27 C, not the study's 1.3 mA. At 1.3 mA the schematic's IIP3 missed its row at slow_cold by 0.35 dB (-2.35 dBm), and 10 % more current gained only 0.38 dB there. With 1.5 mA the supply current at fast_hot is 5.60 mA, under its 6 mA row. `doc/micromixer.md` gives every figure.
+Iq is about 1.55 mA at tt and 27 C, not the study's 1.3 mA, because the schematic's IIP3 at slow_cold needs the current (`doc/micromixer.md` gives the runs). The supply current at fast_hot then sits 0.21 mA under its 6 mA row, and the IIP3 row still misses at slow_cold by 0.07 dB. A reference with a flatter temperature law would serve both rows and is the open design step.
 
-The bias is `bias_standin.spice`, an ideal stand-in: an ideal PTAT voltage across kit rppd resistors and ideal current copies feed IZ, the VLO stack and the VCAS stack, whose diodes and resistors are kit devices. PD drives nothing yet. Both stay open in `signoff/pending` until the bias issue draws the reference, the stacks, the start-up and the power-down switching.
+## Bias
+
+`bias.spice` is the bias, from library cells and single kit MOS devices. It holds no ideal element, which `tests/test_no_ideal.py` checks on the whole netlist.
+
+| part | cell | size | use |
+|---|---|---|---|
+| current copies | `mirror_bias` | sg13_hv_pmos fingers of 10 um by 1 um: one input, then 1, 1, 16, 2 and 2 | the PTAT core, the start-up's sense, IZ, the VLO stack and the VCAS stack |
+| PTAT core | `device_ptat_a`, `device_ptat_b` | 1 unit as a diode, and 8 units over 1.79 kohm | VT ln 8 / 1.79 kohm, about 32 uA a finger at tt |
+| stacks | `device_stack` | 1 unit as a diode over 1.42 kohm, three for VLO and two for VCAS, at two fingers' current | follow the loop's VBE and I R at a quarter of its current density |
+| VLO offset | `resistor_lo_offset` | 708 ohm | Q1's collector at or above its base at LO balance |
+| sense resistor | `resistor_sense` | two of 18.4 kohm | SENSE over the start inverter's threshold above about half the reference current |
+| PD inverter, start inverter, start-up device, copies' off switch, hold switches | kit sg13_hv_nmos and sg13_hv_pmos | 0.45 um to 2 um long | PD drives only these thick-oxide gates |
+
+The start-up acts on PD's level. The start inverter runs from PDB, so with PD high it holds the start-up device off and draws nothing, and with PD low it turns the start-up device on until the sense resistor lifts SENSE over the inverter's threshold. In power-down the copies' gate sits at VCC, and thick-oxide switches hold Q1's base, VCAS, VLO, the PTAT core's diode node, node A, EA, EB and Q2's collector at ground. The power-down entry is not sequenced yet, and VLO has no wake level yet; both are the wake-up issue's.
 
 ## Start-up
 

@@ -11,6 +11,13 @@ Written by `python -m pismo.measure.wiring` from the extracted netlists of `sign
 | coupler_lo | PLUS | 10.77 |
 | coupler_lo | MINUS | 5.75 |
 | coupler_lo | SUB | 12.70 |
+| device_ptat_a | C | 16.54 |
+| device_ptat_a | E | 6.14 |
+| device_ptat_a | SUB | 20.23 |
+| device_ptat_b | C | 31.21 |
+| device_ptat_b | B | 27.50 |
+| device_ptat_b | E | 1.07 |
+| device_ptat_b | SUB | 72.69 |
 | device_q1 | C | 24.57 |
 | device_q1 | B | 21.85 |
 | device_q1 | E | 2.06 |
@@ -22,6 +29,16 @@ Written by `python -m pismo.measure.wiring` from the extracted netlists of `sign
 | device_qc2 | B | 21.86 |
 | device_qc2 | E | 14.62 |
 | device_qc2 | SUB | 53.81 |
+| device_stack | C | 16.46 |
+| device_stack | E | 1.07 |
+| device_stack | SUB | 24.83 |
+| mirror_bias | IN | 64.43 |
+| mirror_bias | OUT1 | 19.53 |
+| mirror_bias | OUT2 | 19.60 |
+| mirror_bias | OUT3 | 47.43 |
+| mirror_bias | OUT4 | 21.38 |
+| mirror_bias | OUT5 | 15.50 |
+| mirror_bias | S | 84.03 |
 | mirror_hbt | IN | 80.21 |
 | mirror_hbt | OUT | 38.85 |
 | mirror_hbt | E | 25.88 |
@@ -79,9 +96,15 @@ Written by `python -m pismo.measure.wiring` from the extracted netlists of `sign
 | resistor_lo_bias | PLUS | 0.65 |
 | resistor_lo_bias | MINUS | 0.65 |
 | resistor_lo_bias | SUB | 5.77 |
+| resistor_lo_offset | PLUS | 0.65 |
+| resistor_lo_offset | MINUS | 0.65 |
+| resistor_lo_offset | SUB | 2.72 |
 | resistor_rppd | PLUS | 0.66 |
 | resistor_rppd | MINUS | 0.66 |
 | resistor_rppd | SUB | 1.83 |
+| resistor_sense | PLUS | 0.30 |
+| resistor_sense | MINUS | 0.30 |
+| resistor_sense | SUB | 6.20 |
 
 | cell | ports | imbalance % |
 |---|---|---|
