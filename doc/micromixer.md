@@ -15,6 +15,8 @@ The configuration sets reltol to 1e-6 for every run.
 |---|---|---|
 | twotone | `benches/micromixer/twotone.sp` | the plan's test conditions, 15 ns at 0.25 ps, written out for `benches/micromixer/twotone.py` |
 | sparam | `benches/micromixer/sparam.sp` | AC at the RF pin from 50 ohm, LO pins at their bias behind 50 ohm, 21 points from 19.5 GHz to 20.5 GHz |
+| powerdown | `benches/micromixer/powerdown.sp` | PD and VCC at the supply with the LO running, mean current from VCC and PD |
+| startup | `benches/micromixer/startup.sp` | PD at 0 V while VCC ramps in 10 us and in 100 ns, gain against a settled run, checked by `benches/micromixer/startup.py` |
 
 The post script takes the IF differential signal, the RF pin, the supply current and one VCE column for each npn13G2 group from the deck's waveform file. `vce_max_v` counts every device at every time of the window, conducting or not, which is stricter than the row's 10 uA rule. The IM3 products stand at least 20 dB above the floor of the empty bins or the script fails, with the generators at 19.0 GHz, 20.0 GHz and 20.1 GHz.
 
