@@ -8,6 +8,6 @@ XQ_4 C B E_ARRAY SUB npn13G2 Nx=1
 XQ_5 C B E_ARRAY SUB npn13G2 Nx=1
 XQ_6 C B E_ARRAY SUB npn13G2 Nx=1
 XDUMMY2 SUB SUB SUB SUB npn13G2 Nx=1
-XRE1 E_ARRAY E SUB rppd w=2u l=0.64u
-XRE2 E_ARRAY E SUB rppd w=2u l=0.64u
+XRE1 E_ARRAY E SUB rppd w=2u l=0.89u
+XRE2 E_ARRAY E SUB rppd w=2u l=0.89u
 .ends device_q1

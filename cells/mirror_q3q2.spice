@@ -14,8 +14,8 @@ XOUT_5 OUT IN E_OUT SUB npn13G2 Nx=1
 XIN_6 IN IN E_IN SUB npn13G2 Nx=1
 XOUT_6 OUT IN E_OUT SUB npn13G2 Nx=1
 XDUMMY2 SUB SUB SUB SUB npn13G2 Nx=1
-XRIN1 E_IN E SUB rppd w=2u l=0.64u
-XRIN2 E_IN E SUB rppd w=2u l=0.64u
-XROUT1 E_OUT E SUB rppd w=2u l=0.64u
-XROUT2 E_OUT E SUB rppd w=2u l=0.64u
+XRIN1 E_IN E SUB rppd w=2u l=0.89u
+XRIN2 E_IN E SUB rppd w=2u l=0.89u
+XROUT1 E_OUT E SUB rppd w=2u l=0.89u
+XROUT2 E_OUT E SUB rppd w=2u l=0.89u
 .ends mirror_q3q2

@@ -64,25 +64,25 @@ First review
      - serious
      - S/B of 3 or more, an IZ mirror of 1:4 or more, and Iq near 1.3 mA at 27 C, budgeted as Iq (2 + B/S) at fast_hot plus the reference and the LO bias.
      - The operating point of the IIP3 study at fast_hot, then row supply_current of the twotone bench.
-     - open. On the schematic with the drawn bias, row supply_current reads 5.79 mA at fast_hot with Iq raised to 1.55 mA (``doc/micromixer.md``). The layout is not drawn.
+     - open. On the schematic with the drawn bias, row supply_current reads 5.77 mA at fast_hot with Iq raised to 1.55 mA (``doc/micromixer.md``). The layout is not drawn.
    * - DR8
      - At -30 dBm a design near +11 dBm puts IM3 about 83 dB below a 20 mV IF tone, near 1.4 uV. The 20 dB floor rule then needs a floor near 0.1 uV, below ngspice's default vntol, so the IIP3 row could not be judged.
      - serious
      - Tones at -25 dBm, reltol and vntol set in the configuration, the 3:1 slope checked once in the study, and one extracted run timed before the CI budget is set.
      - The two-tone measurement with its floor rule and its tests, the slope check of the IIP3 study, then row iip3 of the twotone bench.
-     - open. The study's RF stage gives an IM3 slope of 3.02 dB per dB. On the schematic the twotone bench's IM3 stands 37.5 dB or more over the floor at reltol 1e-6, and row iip3 reads -2.07 dBm at slow_cold, 0.07 dB short. No extracted run is timed yet, since the layout is not drawn.
+     - open. The study's RF stage gives an IM3 slope of 3.02 dB per dB. On the schematic the twotone bench's IM3 stands 37.5 dB or more over the floor at reltol 1e-6, and row iip3 reads -1.61 dBm at slow_cold with RE raised to 75 ohm. No extracted run is timed yet, since the layout is not drawn.
    * - DR9
      - A 1 pF coupler is -j7.8 ohm at 20.5 GHz. With 80 fF on node A, S11 is -9.9 dB, and no Rin does better than -10.2 dB.
      - serious
      - The coupler is at least 2 pF and Rin is centred in its window. W5 widens node A's budget to 75 fF before wiring, and the window is derived again for it.
      - The S11 window of the IIP3 study's operating point, then row s11 of the sparam bench.
-     - open. The sparam bench on the schematic reads -13.49 dB at worst (fast_hot). The study's RC model allows 96 fF on node A after extraction with the 2 pF coupler, against about 45 fF on the schematic. The layout is not drawn.
+     - open. The sparam bench on the schematic reads -14.97 dB at worst (slow_hot) with RE 75 ohm. The study's RC model allows 96 fF on node A after extraction with the 2 pF coupler, against about 45 fF on the schematic. The layout is not drawn.
    * - DR10
      - signoff fails a figure that meets a lone max only by being negative, so S11 of -14 dB against max -10 fails.
      - serious
      - The sparam bench lists s11_db in as_printed.
      - ``as_printed = ["s11_db"]`` on the sparam bench in ``signoff/micromixer.toml``, and row s11.
-     - open. The sparam bench lists s11_db in as_printed, and signoff judges -13.49 dB as met on the schematic. The layout is not drawn.
+     - open. The sparam bench lists s11_db in as_printed, and signoff judges -14.97 dB as met on the schematic. The layout is not drawn.
    * - DR11
      - The loop puts Q1's base near 1.9 V. With one collector node shared with Q2 and held under 1.6 V for Q2, Q1's base-collector junction is forward by 0.3 V and its VCE is near 0.45 V. The plan's Headroom budget records 1.61 V on Q2 with one shared cascode bias.
      - serious
@@ -108,13 +108,13 @@ Second review
      - serious
      - The start-up acts on PD's level, not its edge (``blocks/micromixer/README.md``).
      - Row start_up_gain of the startup bench, which holds PD at 0 V and ramps VCC from 0 V in 100 ns and in 10 us at every corner.
-     - open. On the schematic the drawn reference starts on PD's level, and the startup bench reaches the settled gain within 0.04 dB after both ramps at every corner (10.15 dB at slow_cold). The layout is not drawn.
+     - open. On the schematic the drawn reference starts on PD's level, and the startup bench reaches the settled gain within 0.04 dB after both ramps at tt, slow_hot, fast_cold and fast_hot. At slow_cold the 100 ns ramp does not converge with RE 75 ohm (it met the row with RE 59 ohm). The layout is not drawn.
    * - R2
      - The case said that at 3.0 V and -40 C the LO bias keeps only 60 mV and the quad saturates. Its figures do not hold. Q1's base reaches 1.884 V and the LO bias keeps 224 mV. With a fixed 2.75 V LO bias, Q1's base-collector junction is forward by 26 mV at -40 C and the quad's by 0.323 V at 125 C.
      - minor
      - The LO bias tracks VBE, and ``signoff/micromixer.toml`` keeps the corner slow_cold (ss, wcs passives and HBT, 3.0 V, -40 C), since no locked corner runs cold at 3.0 V.
      - ``make -C studies/review-cases case2``, then every bench of the block at slow_cold.
-     - The corner is in the configuration. On the schematic every twotone, sparam, powerdown and startup row holds at slow_cold but IIP3, which misses there by 0.07 dB (-2.07 dBm). The wake-up rows at slow_cold are open.
+     - The corner is in the configuration. On the schematic every twotone, sparam, powerdown and startup row holds at slow_cold, where IIP3 is tightest (-1.61 dBm). The wake-up rows at slow_cold are open.
    * - R3
      - Node A starts near 0 V, so Q1 and the quad share the supply while Q1 charges the coupler. Q1 reaches 2.349 V VCE while conducting with a 3 ns base ramp and 1.998 V with a 20 ns ramp. An ideal precharge fixes VCE, but held through power-down it draws 2.55 mA and puts 0.904 V of reverse VEB on Q1.
      - serious
@@ -170,4 +170,4 @@ Review of the wake-up revision
      - minor
      - The follower is sized for a 2 ns precharge, node A is budgeted at 75 fF before wiring, and the RF core derives the Rin window again and keeps S11 at least 1 dB under its limit at every corner on the schematic.
      - Row s11 of the sparam bench on the schematic at every corner, with the switches and the follower on node A as kit devices held off.
-     - open. The schematic carries the hold switches and the 10 um follower as held-off kit devices. Node A then loads the port like about 45 fF behind the coupler, and the sparam bench keeps S11 at -13.49 dB or under at every corner, 3.49 dB under its limit. The layout is not drawn.
+     - open. The schematic carries the hold switches and the 10 um follower as held-off kit devices. Node A then loads the port like about 45 fF behind the coupler, and the sparam bench keeps S11 at -14.97 dB or under at every corner, 4.97 dB under its limit. The layout is not drawn.

@@ -22,10 +22,10 @@ CELLS = {
     "coupler_cmim": lambda: coupler(2e-12, bottom="PLUS", name="coupler_cmim"),
 
     # MICROMIXER SIZES
-    "device_q1": lambda: npn_device(6, degeneration=59, name="device_q1"),
+    "device_q1": lambda: npn_device(6, degeneration=75, name="device_q1"),
     "device_qc2": lambda: npn_device(6, name="device_qc2"),
-    "device_qb": lambda: npn_device(2, degeneration=177, diode=True, name="device_qb"),
-    "mirror_q3q2": lambda: hbt_mirror(6, 6, degeneration=59, name="mirror_q3q2"),
+    "device_qb": lambda: npn_device(2, degeneration=225, diode=True, name="device_qb"),
+    "mirror_q3q2": lambda: hbt_mirror(6, 6, degeneration=75, name="mirror_q3q2"),
     "coupler_lo": lambda: coupler(1e-12, bottom="PLUS", name="coupler_lo"),
     "coupler_bypass": lambda: coupler(1e-12, name="coupler_bypass"),
     "resistor_lo_bias": lambda: resistor(2000, width=2, name="resistor_lo_bias"),

@@ -103,8 +103,8 @@ XQ_4 C B E_ARRAY SUB npn13G2 Nx=1
 XQ_5 C B E_ARRAY SUB npn13G2 Nx=1
 XQ_6 C B E_ARRAY SUB npn13G2 Nx=1
 XDUMMY2 SUB SUB SUB SUB npn13G2 Nx=1
-XRE1 E_ARRAY E SUB rppd w=2u l=0.64u
-XRE2 E_ARRAY E SUB rppd w=2u l=0.64u
+XRE1 E_ARRAY E SUB rppd w=2u l=0.89u
+XRE2 E_ARRAY E SUB rppd w=2u l=0.89u
 .ends device_q1
 
 * mirror_q3q2, written by pismo from the generator's parameters, not from the layout
@@ -123,10 +123,10 @@ XOUT_5 OUT IN E_OUT SUB npn13G2 Nx=1
 XIN_6 IN IN E_IN SUB npn13G2 Nx=1
 XOUT_6 OUT IN E_OUT SUB npn13G2 Nx=1
 XDUMMY2 SUB SUB SUB SUB npn13G2 Nx=1
-XRIN1 E_IN E SUB rppd w=2u l=0.64u
-XRIN2 E_IN E SUB rppd w=2u l=0.64u
-XROUT1 E_OUT E SUB rppd w=2u l=0.64u
-XROUT2 E_OUT E SUB rppd w=2u l=0.64u
+XRIN1 E_IN E SUB rppd w=2u l=0.89u
+XRIN2 E_IN E SUB rppd w=2u l=0.89u
+XROUT1 E_OUT E SUB rppd w=2u l=0.89u
+XROUT2 E_OUT E SUB rppd w=2u l=0.89u
 .ends mirror_q3q2
 
 * device_qc2, written by pismo from the generator's parameters, not from the layout
@@ -147,7 +147,7 @@ XDUMMY1 SUB SUB SUB SUB npn13G2 Nx=1
 XQ_1 C C E_ARRAY SUB npn13G2 Nx=1
 XQ_2 C C E_ARRAY SUB npn13G2 Nx=1
 XDUMMY2 SUB SUB SUB SUB npn13G2 Nx=1
-XRE1 E_ARRAY E SUB rppd w=2u l=1.1u
+XRE1 E_ARRAY E SUB rppd w=2u l=1.47u
 .ends device_qb
 
 * coupler_bypass, written by pismo from the generator's parameters, not from the layout

@@ -24,19 +24,19 @@ The post script takes the IF differential signal, the RF pin, the supply current
 
 | figure | tt | slow_hot | fast_cold | fast_hot | slow_cold | 8 samples at tt | limit | least margin |
 |---|---|---|---|---|---|---|---|---|
-| icc_ma (mA) | 3.848 | 4.537 | 3.275 | 5.794 | 2.661 | 3.323 to 4.147 | ≤ 6 | 0.21 mA at fast_hot |
-| gain_db (dB) | 10.71 | 10.17 | 10.99 | 11.06 | 10.11 | 10.34 to 10.89 | ≥ 6 | 4.11 dB at slow_cold |
-| iip3_dbm (dBm) | 3.91 | 5.90 | 1.90 | 9.49 | -2.07 | 1.82 to 5.04 | ≥ -2 | missed by 0.07 dB at slow_cold |
-| s11_db (dB) | -14.58 | -14.55 | -14.10 | -13.49 | -15.15 | | ≤ -10 | 3.49 dB at fast_hot |
-| vce_max_v (V) | 1.094 | 0.890 | 1.129 | 0.996 | 1.070 | 1.039 and up | ≤ 1.6, stretch ≤ 1.4 | 0.27 V to the stretch at fast_cold |
-| lo_if_db (dB), stretch | 38.95 | 42.43 | 37.62 | 38.07 | 40.79 | 35.21 to 47.08 | ≥ 40 over 8 samples | missed by 4.79 dB |
-| floor_margin_db (dB) | 40.3 | 43.5 | 36.3 | 37.5 | 43.4 | 38.5 to 40.3 | ≥ 20 | 16.3 dB at fast_cold |
+| icc_ma (mA) | 3.835 | 4.513 | 3.269 | 5.773 | 2.651 | 3.303 to 4.120 | ≤ 6 | 0.23 mA at fast_hot |
+| gain_db (dB) | 9.19 | 8.59 | 9.53 | 9.52 | 8.60 | 8.86 to 9.36 | ≥ 6 | 2.59 dB at slow_hot |
+| iip3_dbm (dBm) | 4.39 | 6.22 | 2.41 | 9.84 | -1.61 | 2.20 to 5.48 | ≥ -2 | 0.39 dB at slow_cold |
+| s11_db (dB) | -15.85 | -14.97 | -16.13 | -15.57 | -15.35 | | ≤ -10 | 4.97 dB at slow_hot |
+| vce_max_v (V) | 1.092 | 0.890 | 1.126 | 0.995 | 1.069 | 1.038 to 1.208 | ≤ 1.6, stretch ≤ 1.4 | 0.19 V to the stretch in a tt sample |
+| lo_if_db (dB), stretch | 39.46 | 43.27 | 37.99 | 38.77 | 41.12 | 35.90 to 47.70 | ≥ 40 over 8 samples | missed by 4.10 dB |
+| floor_margin_db (dB) | 39.2 | 42.8 | 35.2 | 36.8 | 42.4 | 37.2 to 39.2 | ≥ 20 | 15.2 dB at fast_cold |
 
-Every binding row that the two benches measure is met on the schematic at every corner and sample but one. IIP3 misses at slow_cold by 0.07 dB. The stretch row lo_if_isolation is missed. Over the 8 samples it spreads from 35.2 dB to 47.1 dB, so mismatch sets most of it, and we did not separate its causes. Every row stays in `signoff/pending` until the layout is drawn and extracted.
+Every binding row that the two benches measure is met on the schematic at every corner and sample. The stretch row lo_if_isolation is missed. Over the 8 samples it spreads from 35.9 dB to 47.7 dB, so mismatch sets most of it, and we did not separate its causes. Every row stays in `signoff/pending` until the layout is drawn and extracted.
 
 ### IIP3 at slow_cold
 
-IIP3 is the tightest binding row, and the supply current at fast_hot is the next. Each step below was a twotone run at slow_cold, the last ones by `signoff sim ... --corner slow_cold`.
+IIP3 was the tightest binding row, and the supply current at fast_hot is the next. Each step below was a twotone run at slow_cold, by `signoff sim` or directly in ngspice.
 
 | attempt | bias | Iq at tt | IIP3 at slow_cold | supply at fast_hot |
 |---|---|---|---|---|
@@ -45,8 +45,9 @@ IIP3 is the tightest binding row, and the supply current at fast_hot is the next
 | 3 | stand-in | 1.50 mA | -1.64 dBm | 5.60 mA |
 | 4 | the drawn PTAT reference, stacks at four fingers | 1.50 mA | -2.63 dBm | 5.78 mA |
 | 5 | the drawn reference 4 % higher, stacks at two fingers | 1.55 mA | -2.07 dBm | 5.79 mA |
+| 6 | as 5, with RE 75 ohm and the loop's resistors 225 ohm | 1.55 mA | -1.61 dBm | 5.77 mA |
 
-In direct ngspice runs at slow_cold, moving VLO or VCAS by the stack offsets changed IIP3 by under 0.01 dB, so the cold corners are short of current, not of headroom. The drawn reference follows VT ln 8 / R a little more steeply than the ideal one (4.5 % over the law at -40 C and 8.9 % at 125 C, `tests/test_bias.py`), so it gives less current cold and more hot than the stand-in did. More current at tt would pass the supply row at fast_hot, so the next step is a reference with a flatter temperature law, part PTAT and part VBE over a resistor. Until then the row stays in `signoff/pending` with -2.07 dBm.
+In direct ngspice runs at slow_cold, moving VLO or VCAS by the stack offsets changed IIP3 by under 0.01 dB, so the cold corners were short of current, not of headroom. The drawn reference follows VT ln 8 / R a little more steeply than the ideal one (4.5 % over the law at -40 C and 8.9 % at 125 C, `tests/test_bias.py`), so it gives less current cold and more hot than the stand-in did, and more current at tt would break the supply row at fast_hot. More degeneration gave the margin instead. In direct runs at slow_cold RE of 70 ohm gave -1.76 dBm and 80 ohm -1.46 dBm, with the gain at 9.04 dB and 8.19 dB, and we took 75 ohm. Rin rises by about 8 ohm to 42 ohm to 49 ohm at the port, still inside the window of `doc/studies/iip3/s11-window.md`, and S11 improves. A reference with a flatter temperature law would still give back margin on the supply row.
 
 ## Power-down and start-up
 
@@ -58,15 +59,17 @@ In direct ngspice runs at slow_cold, moving VLO or VCAS by the stack offsets cha
 | figure | tt | slow_hot | fast_cold | fast_hot | slow_cold | limit |
 |---|---|---|---|---|---|---|
 | ipd_ua (uA) | 0.000199 | 0.00413 | 0.000375 | 0.0125 | 0.000140 | ≤ 1 |
-| gain_db after the 10 us ramp (dB) | 10.718 | 10.168 | 11.005 | 11.056 | 10.149 | ≥ 6 |
-| gain_fast_db after the 100 ns ramp (dB) | 10.717 | 10.164 | 11.004 | 11.055 | 10.113 | within 0.2 dB of settled |
-| gain_settled_db (dB) | 10.718 | 10.168 | 11.005 | 11.056 | 10.149 | |
+| gain_db after the 10 us ramp (dB) | 9.195 | 8.588 | 9.540 | 9.512 | not measured | ≥ 6 |
+| gain_fast_db after the 100 ns ramp (dB) | 9.193 | 8.585 | 9.539 | 9.512 | not measured | within 0.2 dB of settled |
+| gain_settled_db (dB) | 9.195 | 8.588 | 9.540 | 9.512 | | |
 
-Both rows are met at every corner. The block starts on PD's level with the supply ramping under it, and it sleeps at 12.5 nA at worst, since with PD high the copies' gate sits at VCC and the thick-oxide switches hold every bias node at ground. A DC operating point at tt with PD high and no LO gives 0.2018 nA against the bench's 0.1989 nA.
+The power-down figures come from the helper runs with RE 59 ohm, since RE does not move a block whose bias is off. The start-up row is met at four corners with RE 75 ohm. At slow_cold the 100 ns ramp stopped at its end, ngspice's step collapsing on Q1 (timestep too small at 100 ns), so that corner gave no figure. With RE 59 ohm and the same bias every corner had met it, slow_cold at 10.15 dB after the slow ramp and 10.11 dB after the fast one. The item stays in `signoff/pending` until the run converges.
+
+The block sleeps at 12.5 nA at worst, since with PD high the copies' gate sits at VCC and the thick-oxide switches hold every bias node at ground. A DC operating point at tt with PD high and no LO gives 0.2018 nA against the bench's 0.1989 nA.
 
 ## Second computations
 
-The first five rows come from the runs with the ideal bias stand-in at Iq 1.5 mA, before the drawn bias replaced it.
+The first five rows come from the runs with the ideal bias stand-in at Iq 1.5 mA and RE 59 ohm, before the drawn bias and RE 75 ohm replaced them.
 
 | figure | simulated | second computation | agreement |
 |---|---|---|---|
@@ -77,7 +80,7 @@ The first five rows come from the runs with the ideal bias stand-in at Iq 1.5 mA
 | vce_max at tt | 1.053 V | the study's DC run at tt and 3.3 V, largest VCE at LO balance 1.055 V (the quad) | 2 mV |
 | reference current | 23.66 uA, 30.65 uA and 41.02 uA at -40 C, 27 C and 125 C, with the first sized PTAT resistor of 1.86 kohm | VT ln 8 over the same rppd body simulated alone, 22.64 uA, 28.91 uA and 37.66 uA | 4.5 %, 6.0 % and 8.9 % over the law (`tests/test_bias.py` holds 10 %) |
 
-The port impedance gives node A's load too. Taking the coupler's -j3.98 ohm off the AC figure leaves 40.7 ohm in parallel with 45 fF, the bottom plate on the pin side counted as if it sat on node A. That is under the 75 fF of the plan, and `doc/studies/iip3/s11-window.md` keeps -11 dB for Rin from 35.75 ohm to 53.75 ohm even at 75 fF. So the schematic keeps S11 at least 3.38 dB under its limit with the stand-in and 3.49 dB with the drawn bias, more than the 1 dB that W5 asks.
+The port impedance gives node A's load too. Taking the coupler's -j3.98 ohm off the AC figure leaves 40.7 ohm in parallel with 45 fF, the bottom plate on the pin side counted as if it sat on node A. That is under the 75 fF of the plan, and `doc/studies/iip3/s11-window.md` keeps -11 dB for Rin from 35.75 ohm to 53.75 ohm even at 75 fF. So the schematic kept S11 at least 3.38 dB under its limit with the stand-in, and keeps it 4.97 dB under with the drawn bias and RE 75 ohm, more than the 1 dB that W5 asks.
 
 ## Run time
 
@@ -89,12 +92,12 @@ One twotone run at tt, with the stand-in bias and Iq of 1.3 mA, took 51 s on one
 
 | figure | design | fault | worst corner |
 |---|---|---|---|
-| gain_db | 10.11 dB | 9.56 dB | slow_cold |
-| iip3_dbm | -2.07 dBm | -2.56 dBm | slow_cold |
-| icc_ma | 5.79 mA | 5.37 mA | fast_hot |
-| lo_if_db, nominal corners | 37.62 dB | 19.86 dB | fast_hot |
+| gain_db | 8.60 dB | 8.16 dB | slow_cold |
+| iip3_dbm | -1.61 dBm | -1.79 dBm | slow_cold |
+| icc_ma | 5.77 mA | 5.41 mA | fast_hot |
+| lo_if_db over 8 samples at tt | 35.90 dB | 22.26 dB | tt |
 
-The gain falls by 0.45 dB at tt and stays 3.6 dB over its row, so conversion_gain does not catch the fault, as the study predicted. signoff cannot judge the entry yet in any case, since conversion_gain has no layout to be met on. The miss stays in `signoff/pending` and the design is unchanged.
+The gain falls by 0.36 dB at tt and stays 2.2 dB over its row at every corner, so conversion_gain does not catch the fault, as the study predicted. It halves the LO isolation, which only a stretch row measures. signoff cannot judge the entry yet in any case, since conversion_gain has no layout to be met on. The miss stays in `signoff/pending` and the design is unchanged.
 
 ## Not done
 

@@ -78,10 +78,10 @@ The micromixer's schematic places cells of its own sizes, which the catalogue ho
 
 | cell | generator | devices | ring | pictures |
 |---|---|---|---|---|
-| `device_q1` | `npn_device(6, degeneration=59)` | 6 npn13G2 units, two parallel rppd bodies of 2 um by 0.64 um | p | [device_q1](cells/device_q1.png) |
+| `device_q1` | `npn_device(6, degeneration=75)` | 6 npn13G2 units, two parallel rppd bodies of 2 um by 0.89 um | p | [device_q1](cells/device_q1.png) |
 | `device_qc2` | `npn_device(6)` | 6 npn13G2 units | p | [device_qc2](cells/device_qc2.png) |
-| `device_qb` | `npn_device(2, degeneration=177, diode=True)` | 2 npn13G2 units, one rppd body of 2 um by 1.1 um | p | [device_qb](cells/device_qb.png) |
-| `mirror_q3q2` | `hbt_mirror(6, 6, degeneration=59)` | 6 + 6 npn13G2 units, 59 ohm a side | p | [mirror_q3q2](cells/mirror_q3q2.png) |
+| `device_qb` | `npn_device(2, degeneration=225, diode=True)` | 2 npn13G2 units, one rppd body of 2 um by 1.47 um | p | [device_qb](cells/device_qb.png) |
+| `mirror_q3q2` | `hbt_mirror(6, 6, degeneration=75)` | 6 + 6 npn13G2 units, 75 ohm a side | p | [mirror_q3q2](cells/mirror_q3q2.png) |
 | `coupler_lo` | `coupler(1e-12, bottom="PLUS")` | one cap_cmim | p | [coupler_lo](cells/coupler_lo.png) |
 | `coupler_bypass` | `coupler(1e-12)` | one cap_cmim | p | [coupler_bypass](cells/coupler_bypass.png) |
 | `resistor_lo_bias` | `resistor(2000, width=2)` | one rppd | p | [resistor_lo_bias](cells/resistor_lo_bias.png) |
@@ -169,10 +169,10 @@ From `signoff run signoff/primitives.toml` as run by `make check`, with DRC, LVS
 | mirror_mos | 547.6 | 49.0 |
 | resistor_rppd | 36.2 | 2.0 |
 | coupler_cmim | 1766.6 | 23.9 |
-| device_q1 | 1015.0 | 61.3 |
+| device_q1 | 1015.0 | 61.4 |
 | device_qc2 | 896.6 | 57.4 |
-| device_qb | 537.9 | 31.0 |
-| mirror_q3q2 | 1921.4 | 148.8 |
+| device_qb | 537.9 | 31.1 |
+| mirror_q3q2 | 1921.4 | 149.0 |
 | coupler_lo | 971.6 | 14.6 |
 | coupler_bypass | 971.6 | 14.6 |
 | resistor_lo_bias | 98.3 | 5.9 |

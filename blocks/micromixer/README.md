@@ -8,10 +8,10 @@ The micromixer is the first block built from the library. Its circuit, ports, sp
 
 | part | cell | size | reason |
 |---|---|---|---|
-| Q1 and RE1 | `device_q1` | 6 units, 59 ohm | the IIP3 study's RE, which centres Rin in the S11 window once the kit device's own resistance is counted |
-| Q3, Q2, RE3, RE2 | `mirror_q3q2` | 6 units a side, 59 ohm a side | S = 6 with equal degeneration, so Q2 copies Q3 |
+| Q1 and RE1 | `device_q1` | 6 units, 75 ohm | more than the IIP3 study's 59 ohm, for IIP3 at slow_cold, while Rin stays inside the S11 window |
+| Q3, Q2, RE3, RE2 | `mirror_q3q2` | 6 units a side, 75 ohm a side | S = 6 with equal degeneration, so Q2 copies Q3 |
 | QC2 | `device_qc2` | 6 units | the signal devices' current density |
-| QB1, QB2 | `device_qb` | 2 units, 177 ohm, diode | B = 2, S/B = 3, three times RE |
+| QB1, QB2 | `device_qb` | 2 units, 225 ohm, diode | B = 2, S/B = 3, three times RE |
 | Q1's base bypass | `coupler_bypass` | 1 pF | charged by IZ in about 4 ns |
 | RF coupler | `coupler_cmim` | 2 pF, bottom plate on the RF pin | DR9 |
 | Q5 to Q8 | `quad_npn` | 2 units a device, n ring to VCC | 0.37 mA a unit at LO balance |
@@ -21,7 +21,7 @@ The micromixer is the first block built from the library. Its circuit, ports, sp
 | hold switches | kit sg13_hv_nmos | 2 um by 0.45 um, gates on PD | hold node A, EA, EB and Q2's collector in power-down |
 | precharge follower | kit sg13_hv_nmos | 10 um by 0.45 um, gate at GND | its load on node A until the wake-up issue drives it |
 
-Iq is about 1.55 mA at tt and 27 C, not the study's 1.3 mA, because the schematic's IIP3 at slow_cold needs the current (`doc/micromixer.md` gives the runs). The supply current at fast_hot then sits 0.21 mA under its 6 mA row, and the IIP3 row still misses at slow_cold by 0.07 dB. A reference with a flatter temperature law would serve both rows and is the open design step.
+Iq is about 1.55 mA at tt and 27 C, not the study's 1.3 mA, and RE is 75 ohm, not the study's 59 ohm, because the schematic's IIP3 at slow_cold needs both (`doc/micromixer.md` gives the runs). The supply current at fast_hot then sits about 0.2 mA under its 6 mA row. A reference with a flatter temperature law would give back that margin.
 
 ## Bias
 

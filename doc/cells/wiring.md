@@ -20,11 +20,11 @@ Written by `python -m pismo.measure.wiring` from the extracted netlists of `sign
 | device_ptat_b | SUB | 72.69 |
 | device_q1 | C | 24.57 |
 | device_q1 | B | 21.85 |
-| device_q1 | E | 2.06 |
-| device_q1 | SUB | 56.78 |
+| device_q1 | E | 1.97 |
+| device_q1 | SUB | 56.91 |
 | device_qb | C | 22.70 |
-| device_qb | E | 1.02 |
-| device_qb | SUB | 28.86 |
+| device_qb | E | 1.00 |
+| device_qb | SUB | 28.98 |
 | device_qc2 | C | 24.59 |
 | device_qc2 | B | 21.86 |
 | device_qc2 | E | 14.62 |
@@ -48,8 +48,8 @@ Written by `python -m pismo.measure.wiring` from the extracted netlists of `sign
 | mirror_mos | S | 41.41 |
 | mirror_q3q2 | IN | 80.16 |
 | mirror_q3q2 | OUT | 38.82 |
-| mirror_q3q2 | E | 4.43 |
-| mirror_q3q2 | SUB | 104.89 |
+| mirror_q3q2 | E | 4.28 |
+| mirror_q3q2 | SUB | 105.15 |
 | npn_unit | C | 3.47 |
 | npn_unit | B | 2.98 |
 | npn_unit | E | 2.35 |

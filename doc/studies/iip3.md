@@ -105,7 +105,7 @@ At the design point (Iq 1.3 mA, RE 59 ohm) at -25 dBm and -35 dBm per tone, IM3 
 | quad base resistors | 2.0 kohm, rppd w 1 um, l 7.47 um |
 | coupler | cap_cmim, 36.5 um square, 2.0 pF |
 
-RE is 59 ohm, not the plan's 70 ohm, because the kit device's own resistance raised Rin to 49.3 ohm with 70 ohm, off the centre of the S11 window. The stacks copy the loop at a quarter of its current with one-unit diodes and four times its resistors, so VCAS follows Q1's base and VLO follows it plus one VBE. The extra 354 ohm in the VLO stack keeps Q1's collector at or above its base at LO balance at every corner.
+RE is 59 ohm, not the plan's 70 ohm, because the kit device's own resistance raised Rin to 49.3 ohm with 70 ohm, off the centre of the S11 window. The block's schematic later took Iq to 1.55 mA and RE to 75 ohm, since its IIP3 at slow_cold, with the quad and the drawn bias, needed both (`doc/micromixer.md`). The stacks copy the loop at a quarter of its current with one-unit diodes and four times its resistors, so VCAS follows Q1's base and VLO follows it plus one VBE. The extra 354 ohm in the VLO stack keeps Q1's collector at or above its base at LO balance at every corner.
 
 ### Budget lines
 
