@@ -63,7 +63,7 @@ In direct ngspice runs at slow_cold, moving VLO or VCAS by the stack offsets cha
 | gain_fast_db after the 100 ns ramp (dB) | 9.193 | 8.585 | 9.539 | 9.512 | not measured | within 0.2 dB of settled |
 | gain_settled_db (dB) | 9.195 | 8.588 | 9.540 | 9.512 | | |
 
-The power-down figures come from the helper runs with RE 59 ohm, since RE does not move a block whose bias is off. The start-up row is met at four corners with RE 75 ohm. At slow_cold the 100 ns ramp stopped at its end, ngspice's step collapsing on Q1 (timestep too small at 100 ns), so that corner gave no figure. With RE 59 ohm and the same bias every corner had met it, slow_cold at 10.15 dB after the slow ramp and 10.11 dB after the fast one. The item stays in `signoff/pending` until the run converges.
+The power-down figures come from the runs with RE 59 ohm, since RE does not move a block whose bias is off. The start-up row is met at four corners with RE 75 ohm. At slow_cold the 100 ns ramp stopped at its end, ngspice's step collapsing on Q1 (timestep too small at 100 ns), so that corner gave no figure. With RE 59 ohm and the same bias every corner had met it, slow_cold at 10.15 dB after the slow ramp and 10.11 dB after the fast one. The item stays in `signoff/pending` until the run converges.
 
 The block sleeps at 12.5 nA at worst, since with PD high the copies' gate sits at VCC and the thick-oxide switches hold every bias node at ground. A DC operating point at tt with PD high and no LO gives 0.2018 nA against the bench's 0.1989 nA.
 
