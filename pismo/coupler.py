@@ -10,7 +10,7 @@ from .cell import Cell, Pin
 from .draw import Drawing
 from .errors import ParameterError, whole_number
 from .pcell import kit_pcell, number_text
-from .resistor import GRID, box_corners, model_text, parameter, ring_box
+from .resistor import GRID, box_corners, ring_box
 from .ring import bounds, draw_ring
 
 LEAST_FARADS = 50e-15
@@ -45,8 +45,8 @@ class CmimModel:
 
 
 def cmim_model(name=kit.KIT):
-    models = kit.kit_root(name) / "libs.tech" / "ngspice" / "models"
-    return read_cmim(model_text(models / "cornerCAP.lib"), model_text(models / "capacitors_mod.lib"))
+    models = kit.model_folder(name)
+    return read_cmim(kit.model_text(models / "cornerCAP.lib"), kit.model_text(models / "capacitors_mod.lib"))
 
 
 def read_cmim(corners, capacitors):
@@ -57,8 +57,8 @@ def read_cmim(corners, capacitors):
     if not core:
         raise kit.KitError("kit: capacitors_mod.lib has no cmim_core model")
     # The model reads w and l in um (l/sf with scale=1), so CJ is per um2 and CJSW per um.
-    return CmimModel(area=parameter(typical[1], "cap_carea", "cap_typ"),
-                     perimeter=parameter(core[1].replace(" ", "\n"), "CJSW", "the cmim_core model"))
+    return CmimModel(area=kit.model_parameter(typical[1], "cap_carea", "cap_typ"),
+                     perimeter=kit.model_parameter(core[1].replace(" ", "\n"), "CJSW", "the cmim_core model"))
 
 
 # PARAMETERS

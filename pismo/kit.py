@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -25,6 +26,24 @@ def primitive_gds(name=KIT):
     if not path.is_file():
         raise KitError(f"kit: the primitive library {path} is missing")
     return path
+
+
+def model_folder(name=KIT):
+    return kit_root(name) / "libs.tech" / "ngspice" / "models"
+
+
+def model_text(path):
+    if not path.is_file():
+        raise KitError(f"kit: the model file {path} is missing")
+    return path.read_text(errors="replace")
+
+
+def model_parameter(text, name, where):
+    found = re.search(rf"(?im)^[+.\w \t]*?\b{name}\s*=\s*(\S+)", text)
+    try:
+        return float(found[1])
+    except (TypeError, ValueError):
+        raise KitError(f"kit: {where} gives no number for {name}") from None
 
 
 def layer_properties(name=KIT):

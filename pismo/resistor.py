@@ -45,23 +45,9 @@ class RppdModel:
         return (ohms - 2 * self.end / width) * (width + self.widening) / self.sheet
 
 
-def model_text(path):
-    if not path.is_file():
-        raise kit.KitError(f"kit: the model file {path} is missing")
-    return path.read_text(errors="replace")
-
-
-def parameter(text, name, where):
-    found = re.search(rf"(?im)^[+.\w \t]*?\b{name}\s*=\s*(\S+)", text)
-    try:
-        return float(found[1])
-    except (TypeError, ValueError):
-        raise kit.KitError(f"kit: {where} gives no number for {name}") from None
-
-
 def rppd_model(name=kit.KIT):
-    models = kit.kit_root(name) / "libs.tech" / "ngspice" / "models"
-    return read_rppd(model_text(models / "cornerRES.lib"), model_text(models / "resistors_mod.lib"))
+    models = kit.model_folder(name)
+    return read_rppd(kit.model_text(models / "cornerRES.lib"), kit.model_text(models / "resistors_mod.lib"))
 
 
 def read_rppd(corners, resistors):
@@ -75,9 +61,9 @@ def read_rppd(corners, resistors):
     if not widening:
         raise kit.KitError("kit: the rppd subcircuit gives no weff")
     # The subcircuit widens w by weff, and r3_cmc widens it again by xw, which it reads in um.
-    return RppdModel(sheet=parameter(typical[1], "rsh_rppd", "res_typ"),
-                     end=parameter(body[1], "rzspec", "the rppd subcircuit") * 1e6,
-                     widening=float(widening[1]) * 1e6 + parameter(body[1], "xw", "the rppd model"))
+    return RppdModel(sheet=kit.model_parameter(typical[1], "rsh_rppd", "res_typ"),
+                     end=kit.model_parameter(body[1], "rzspec", "the rppd subcircuit") * 1e6,
+                     widening=float(widening[1]) * 1e6 + kit.model_parameter(body[1], "xw", "the rppd model"))
 
 
 # PARAMETERS

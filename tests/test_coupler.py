@@ -7,7 +7,7 @@ import pytest
 from pismo import kit
 from pismo.coupler import cmim_model, coupler, read_cmim
 from pismo.errors import ParameterError
-from pismo.resistor import model_text
+from pismo.kit import model_text
 
 from test_resistor import bench_output, labelled, written
 

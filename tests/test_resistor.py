@@ -9,7 +9,8 @@ import pytest
 
 from pismo import kit
 from pismo.errors import ParameterError
-from pismo.resistor import model_text, read_rppd, resistor, rppd_model
+from pismo.kit import model_text
+from pismo.resistor import read_rppd, resistor, rppd_model
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = kit.kit_root() / "libs.tech" / "ngspice" / "models"
