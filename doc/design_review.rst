@@ -1,14 +1,14 @@
 Design review table
 ===================
 
-This table answers every finding of the project's three design reviews of the micromixer plan: the first review (DR1 to DR11, "Design review of the first plan"), the second review's cases (R1 to R4) and the review of the wake-up revision (W1 to W5). Each row names the test or run that answers it and its status at this commit. The primitives, the IIP3 study and the block's schematic with its twotone and sparam benches exist, so most answers now wait for the bias circuits, the wake-up benches and the layout, and each of those is a row of ``signoff/pending``.
+This table answers every finding of the project's three design reviews of the micromixer plan: the first review (DR1 to DR11, "Design review of the first plan"), the second review's cases (R1 to R4) and the review of the wake-up revision (W1 to W5). Each row names the test or run that answers it and its status at this commit. The primitives, the IIP3 study and the block's schematic with its bias, its wake-up and power-down sequence and every bench but noise exist, so most answers now wait for the layout, and each open answer is a row of ``signoff/pending``.
 
 The review of the wake-up revision judged each of its findings serious or minor, and the W rows carry that judgement. The first two reviews gave no severity, so we judged the DR and R rows by one rule.
 
 - **serious**: in the block as planned, the case breaks a binding row or a device rating, keeps a binding row from being judged, or lets a check pass a block that fails one.
 - **minor**: the case moves a budget, a study or the reach of a check, and no binding row or rating is broken by it.
 
-The runs behind R2 to R4 are in ``doc/studies/review-cases.md``, made by ``make -C studies/review-cases all`` on schematic stand-ins at one corner each. The IIP3 study's runs are in ``doc/studies/iip3.md``, made by ``make -C studies/iip3 all`` on the stack with kit devices and an ideal reference at five corners and two supplies. R1 was judged from the plan alone. No W row has been run by the project yet.
+The runs behind R2 to R4 are in ``doc/studies/review-cases.md``, made by ``make -C studies/review-cases all`` on schematic stand-ins at one corner each. The IIP3 study's runs are in ``doc/studies/iip3.md``, made by ``make -C studies/iip3 all`` on the stack with kit devices and an ideal reference at five corners and two supplies. R1 was judged from the plan alone. The wake-up figures below come from ``signoff run signoff/micromixer.toml`` on the schematic at the five corners, given in ``doc/micromixer.md``, and the wake level from ``make -C studies/wake-level`` (``doc/studies/wake-level.md``).
 
 First review
 ------------
@@ -26,27 +26,27 @@ First review
    * - DR1
      - During wake-up only the quad device and Q2 carry current between RL and RE2. At 100 uA the resistive drops are about 40 mV, so one VCE is at least 1.63 V at 3.3 V.
      - serious
-     - The cascode QC2 puts three junction devices in every collector path, with its base up before IZ is released. R3 shows that this alone is not enough, and W1 and W2 add the wake level and the sequenced entry.
+     - The cascode QC2 puts three junction devices in every collector path, with its base up before IZ is released. R3 shows that this alone is not enough, and W1 and W2 add the precharge, the standing sinks and the sequenced entry.
      - The IIP3 study's DC run for the running state, then row npn_vce_wake of the wakeup bench, on the schematic at every corner and then on the extracted block.
-     - open. In the running state the study holds every VCE of the stack at or under 1.14 V at 3.0 V and 3.3 V in five corners. The wake-up case waits for the block and its wakeup bench.
+     - open. In the running state the study holds every VCE of the stack at or under 1.14 V at 3.0 V and 3.3 V in five corners. The wakeup bench on the schematic: 1.50 V at tt and 1.32 V at slow_cold, met; 2.14 V at fast_cold and 1.61 V at fast_hot, missed on the quad; no end point at slow_hot.
    * - DR2
      - PD at VCC on an sg13_lv gate gives 3.3 V against 1.65 V, and an lv PMOS feeding IZ sees 3.3 V in power-down against a BVDSS of 2.2 V. Nothing scanned MOS voltages.
      - serious
      - The MOS mirror gets sg13_hv variants, PD drives only thick-oxide gates, lv devices sit under cascodes, and the supply stops at 3.3 V.
      - Rows lv_mos_voltage and hv_mos_voltage of the wakeup bench, and the sg13_hv variants of the MOS mirror generator.
-     - open. The MOS mirror generator draws sg13_hv NMOS and PMOS mirrors under one thick-oxide marker, and sg13_hv PMOS and cascoded trial mirrors passed DRC and LVS in a trial run. Only the sg13_lv NMOS mirror_mos is a catalogue cell, and the block and its wakeup bench are not built.
+     - open. The block holds only sg13_hv MOS devices, and PD drives only their gates. The wakeup bench gives 3.45 V to 3.47 V at the 3.3 V corners and 3.23 V at slow_cold, so hv_mos_voltage misses on coupled overshoots of weakly held nodes. It prints no lv figure, since the block holds no sg13_lv device, so lv_mos_voltage stays unmeasured.
    * - DR3
      - On PD rising the quad bases are pulled to 0 V while the quad emitter node floats near 1.5 V to 2 V, so the reverse VEB passes the 1.0 V BVEBO.
      - serious
      - The wakeup bench drives PD high again after settling and scans the whole run. R4 and W4 set where the run ends.
      - Row npn_veb_reverse of the wakeup bench.
-     - open. The wakeup bench is not built.
+     - open. The wakeup bench drives PD high at 75 ns and runs on to the end point. Reverse VEB: at most 0.69 V at slow_cold over the four corners that reach the end point. The layout is not drawn.
    * - DR4
      - A gain that starts 50 % low with a 35 ns time constant, run to 60 ns, reads 31.8 ns against its own last windows but needs 53.4 ns to come within 1 dB of its final gain. A reference that never starts also reads a short time.
      - serious
      - The settled gain comes from an operating-point run in the same deck, and the measurement fails when the last ten windows differ from it by more than 0.2 dB.
      - Tests of the wake-up measurement on the review's 35 ns case and on a block that never starts, then row wake_up of the wakeup bench.
-     - open. The wake-up measurement and its bench are not written.
+     - open. ``tests/test_wakeup.py`` reads 53 ns on the review's case against the reference run, where its own last windows give 32 ns, fails the whole measurement on the 0.2 dB rule, and fails a block that never starts. The wakeup bench: 24 ns to 40 ns at four corners, and no end point at slow_hot.
    * - DR5
      - The kit's npn13G2 cell carries an uncontacted p+ ring that the deck counts as a substrate tie, so LU.b and LVS pass with or without our guard ring.
      - minor
@@ -118,15 +118,15 @@ Second review
    * - R3
      - Node A starts near 0 V, so Q1 and the quad share the supply while Q1 charges the coupler. Q1 reaches 2.349 V VCE while conducting with a 3 ns base ramp and 1.998 V with a 20 ns ramp. An ideal precharge fixes VCE, but held through power-down it draws 2.55 mA and puts 0.904 V of reverse VEB on Q1.
      - serious
-     - Node A is brought up by a precharge follower that is not held through power-down, with VLO at a wake level until node A is up (W1).
+     - Node A is brought up by a precharge follower that is not held through power-down and stops under Q3's conduction. VLO has no wake level (W1).
      - ``make -C studies/review-cases case3``, then row npn_vce_wake of the wakeup bench.
-     - open. Pending under micromixer:spec:npn_vce_wake.
+     - open. 1.50 V at tt and 1.32 V at slow_cold, met; 2.14 V at fast_cold and 1.61 V at fast_hot, missed on the quad; no end point at slow_hot. Pending under micromixer:spec:npn_vce_wake.
    * - R4
      - The wake-up run had no end after PD rises. The case's figures do not hold, since the quad emitters follow the falling bases, but its point does. The reverse VEB peaks 51 ns after PD at 0.811 V, and at 1.110 V with 10 fF on the quad emitter node.
      - serious
      - The wakeup bench runs on until every npn13G2 base, averaged over each LO period, is within 10 mV of its DC power-down value, and fails if that is not reached (W4).
      - ``make -C studies/review-cases case4``, then row npn_veb_reverse of the wakeup bench.
-     - open. Pending under micromixer:spec:npn_veb_reverse.
+     - open. at most 0.69 V at slow_cold over the four corners that reach the end point. Pending under micromixer:spec:npn_veb_reverse.
 
 Review of the wake-up revision
 ------------------------------
@@ -144,27 +144,27 @@ Review of the wake-up revision
    * - W1
      - Before Q1 conducts, the quad peak-detects the LO and holds EA near VLO - 0.45 V. With node A precharged to 0.5 V, Q1 first conducts at 1.86 V VCE at tt, 2.00 V at -40 C and 1.66 V at 125 C, and at 1.71 V at tt with the LO off.
      - serious
-     - VLO waits at a wake level about 0.45 V under its running value, tracking VBE, until a level detector sees node A within 0.1 V of its running level.
+     - The plan's wake level was not built. ``make -C studies/wake-level`` shows that with VLO 0.45 V under its running value the quad passes 1.6 V at four of five corners while Q1's current rises. Standing sinks of about 1 uA a unit keep EA and EB a VBE under the LO bases rather than at their peak, the precharge follower lifts node A to just under Q3's conduction, and the loop starts only once the VLO stack is up.
      - Row npn_vce_wake of the wakeup bench at every corner, slow_cold included.
-     - open. The wake level, the level detector and the wakeup bench are not built.
+     - open. 1.50 V at tt and 1.32 V at slow_cold, met; 2.14 V at fast_cold and 1.61 V at fast_hot, missed on the quad; no end point at slow_hot.
    * - W2
      - Grounding EA and EB on power-down entry while the quad bases fall through their bias resistors turns Q5 on at 1.80 V VCE and 235 uA a unit, above 10 uA up to 3.25 V, with QC2 at 1.60 V. Grounding the bases first leaves EA 1.8 V above them.
      - serious
      - Entry is sequenced. A switch from Q1's base to node A cuts the signal current, EA, EB and Q2's collector are drawn down by sinks under 10 uA a unit while the bases fall, and the hard switches close by a level once the bases are low.
      - Rows npn_vce_wake and npn_veb_reverse over the part of the wakeup run after PD rises, and the case of PD rising 15 ns after it fell, at tt and slow_cold.
-     - open. The entry sequence and the wakeup bench are not built.
+     - open. The entry follows the fix with the cut switched by PDL and a hard level HARD. The entry part of the run stays under the VCE limit at the four corners with an end point, and the case of PD rising 15 ns after it fell gives 0.84 V VCE and 0.61 V reverse VEB at worst, with hv at 3.45 V at tt.
    * - W3
      - In power-down with the LO running each quad unit's collector current swings from -39 uA to +40 uA at 3.3 V VCE with a mean of 0.2 uA, so an instantaneous 10 uA test reports 3.3 V for any design.
      - serious
      - VCE counts where the collector current averaged over the LO period that holds the time point exceeds 10 uA a unit.
      - Test of the conduction rule on a synthetic +-40 uA wave at 19 GHz, which must not count with a 0.2 uA mean and must count with a 15 uA mean.
-     - open. The wakeup measurement is not written.
+     - met by the test. ``tests/test_scan.py`` does not count the 0.2 uA mean and counts the 15 uA mean, and cases just under and over 10 uA a unit.
    * - W4
      - In power-down the quad bases still carry the LO through the couplers, between -0.14 V and +0.50 V 2 ns to 6 ns after PD rose, so a 10 mV end test on instantaneous values fails at every corner.
      - serious
      - The end point is judged on base voltages averaged over each LO period.
      - Test of the end point on a base swinging +-0.2 V at 19 GHz around its power-down value, which must be reached, then the wakeup bench at every corner.
-     - open. The wakeup measurement is not written.
+     - met by the test, and used by the bench. ``tests/test_scan.py`` reaches the end point on the +-0.2 V base and fails a base that stays 12 mV off. The bench reaches the end point 39 ns to 72 ns after PD rises at four corners, and not within 95 ns at slow_hot.
    * - W5
      - Node A carries 68 fF before wiring with a 1 ns precharge follower (HBTs and switches 34 fF, follower 21 fF, coupler bottom plate 13 fF). With 24 fF of bottom plate and wiring on top, S11 at 20.5 GHz is -10.5 dB at slow_hot.
      - minor

@@ -34,6 +34,9 @@ CELLS = {
     "device_stack": lambda: npn_device(1, degeneration=1416, diode=True, name="device_stack"),
     "resistor_lo_offset": lambda: resistor(708, width=2, name="resistor_lo_offset"),
     "resistor_sense": lambda: resistor(18400, width=0.5, name="resistor_sense"),
-    "mirror_bias": lambda: mos_mirror(device="sg13_hv_pmos", input_fingers=1, output_fingers=[1, 1, 16, 2, 2], width=10.0,
-                                      length=1.0, name="mirror_bias"),
+    "mirror_bias": lambda: mos_mirror(device="sg13_hv_pmos", input_fingers=1, output_fingers=[1, 1, 16, 2, 2, 8],
+                                      width=10.0, length=1.0, name="mirror_bias"),
+
+    # MICROMIXER WAKE-UP
+    "mirror_sense": lambda: hbt_mirror(3, 4, degeneration=1416, name="mirror_sense"),
 }

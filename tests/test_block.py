@@ -42,7 +42,7 @@ def test_no_multiplier_on_a_subcircuit():
 def test_a_cell_without_a_subcircuit_fails(tmp_path):
     copy = tmp_path / "blocks" / "micromixer"
     copy.mkdir(parents=True)
-    for name in ("netlist.py", "top.spice", "bias.spice"):
+    for name in ("netlist.py", "top.spice", "bias.spice", "sequence.spice"):
         shutil.copy(BLOCK / name, copy / name)
     (tmp_path / "cells").mkdir()
     module = netlist_module(copy)

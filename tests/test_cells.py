@@ -10,7 +10,8 @@ METAL_NUMBERS = {metal[0] for metal in kit.METALS}
 
 # CELL KINDS
 NPN_ARRAYS = ["npn_unit", "pair_npn", "pair_npn1", "pair_npn3", "pair_npn4", "quad_npn", "quad_npn4", "mirror_hbt",
-              "device_q1", "device_qc2", "device_qb", "mirror_q3q2", "device_ptat_a", "device_ptat_b", "device_stack"]
+              "device_q1", "device_qc2", "device_qb", "mirror_q3q2", "device_ptat_a", "device_ptat_b", "device_stack",
+              "mirror_sense"]
 KIT_PCELLS = ["resistor_rppd", "coupler_cmim", "mirror_mos", "coupler_lo", "coupler_bypass", "resistor_lo_bias",
               "resistor_lo_offset", "resistor_sense", "mirror_bias"]
 

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -8,6 +9,7 @@ from pathlib import Path
 import numpy
 import pytest
 
+from pismo.measure import scan, wakeup
 from pismo.measure.twotone import MeasureError, amplitude
 
 from post_script import run_post_script
@@ -25,6 +27,9 @@ spec.loader.exec_module(bench)
 
 RUNS = ("slow", "fast", "settled")
 FILES = ("startup_slow.txt", "startup_fast.txt", "startup_settled.txt")
+NETLIST = CASES / "scan_small.spice"
+DEVICES = scan.read_devices(NETLIST)
+SCAN_NAMES = ["vce_max_v", "veb_reverse_max_v", "hv_mos_max_v", "lv_mos_max_v"]
 
 
 # SYNTHETIC RUNS
@@ -43,16 +48,25 @@ def uneven_times(stop, longest, seed=11):
     return times[::-1]
 
 
-def table(gain_db=HAND_GAIN_DB, if_volts=None, stop=10.065e-6, longest=bench.LONGEST_STEP):
+def table(gain_db=HAND_GAIN_DB, if_volts=None, stop=10.065e-6, longest=wakeup.LONGEST_STEP, emitter=0.1, base=0.9):
     times = uneven_times(stop, longest)
     output = RF_VOLTS * 10 ** (gain_db / 20) if if_volts is None else if_volts
     intermediate = output * numpy.cos(2 * numpy.pi * 1.0e9 * times + 0.4)
     intermediate += 2e-3 * numpy.cos(2 * numpy.pi * 19.0e9 * times)
+    steady = numpy.ones(len(times))
+
+    # Both npn13G2 groups of the case netlist conduct, and the MOS nodes stay at their levels.
     return {
         "time": times,
         "v(ifp)": 2.8 + intermediate / 2,
         "v(ifn)": 2.8 - intermediate / 2,
         "v(rfpin)": 0.9 + RF_VOLTS * numpy.cos(2 * numpy.pi * 20.0e9 * times - 1.1),
+        "v(pd)": 0 * steady,
+        "v(xdut.basea)": base * steady,
+        "v(xdut.baseb)": base * steady,
+        "v(xdut.emitter)": emitter * steady,
+        "@q.xdut.xqa.qnpn13g2[ic]": 100e-6 * steady,
+        "@q.xdut.xqb.qnpn13g2[ic]": 300e-6 * steady,
     }
 
 
@@ -61,7 +75,7 @@ def tables(slow=HAND_GAIN_DB, fast=HAND_GAIN_DB, settled=HAND_GAIN_DB):
 
 
 def figures(found):
-    return dict(bench.measure(found))
+    return {figure.name: figure.value for figure in bench.measure(found, DEVICES) if isinstance(figure, scan.Figure)}
 
 
 def write(path, found):
@@ -80,27 +94,49 @@ def test_gain_is_the_if_tone_over_the_rf_pin():
 
 
 def test_figures_come_in_their_order():
-    found = bench.measure(tables(slow=9.9, fast=10.0, settled=10.05))
-    assert [name for name, _ in found] == ["gain_db", "gain_fast_db", "gain_settled_db"]
-    assert [value for _, value in found] == pytest.approx([9.9, 10.0, 10.05], abs=0.01)
+    found = bench.measure(tables(slow=9.9, fast=10.0, settled=10.05), DEVICES)
+    assert [figure.name for figure in found] == ["gain_db", "gain_fast_db", "gain_settled_db"] + SCAN_NAMES
+    assert [figure.value for figure in found[:3]] == pytest.approx([9.9, 10.0, 10.05], abs=0.01)
 
 
 def test_resampling_loses_under_0_05_db_on_the_fundamentals():
     # The steps reach the longest that the script allows, and the loss is measured against the exact tones.
-    times = uneven_times(1e-6, bench.LONGEST_STEP, seed=5)
+    times = uneven_times(1e-6, wakeup.LONGEST_STEP, seed=5)
     start = times[-1] - bench.WINDOW
-    count = round(bench.WINDOW / bench.STEP)
+    count = round(bench.WINDOW / wakeup.STEP)
     losses = {}
     for frequency in (1.0e9, 19.0e9, 20.0e9):
         exact = numpy.cos(2 * numpy.pi * frequency * times + 0.7)
-        samples = bench.resample(times, exact, start, count)
-        losses[frequency] = 20 * math.log10(amplitude(samples, bench.STEP, frequency))
+        samples = wakeup.resample(times, exact, start, count)
+        losses[frequency] = 20 * math.log10(amplitude(samples, wakeup.STEP, frequency))
     assert all(abs(loss) < 0.05 for loss in losses.values()), losses
 
     # Linear interpolation over the same steps loses about 0.1 dB at 20 GHz, which the check must see.
-    grid = start + bench.STEP * numpy.arange(count)
+    grid = start + wakeup.STEP * numpy.arange(count)
     linear = numpy.interp(grid, times, numpy.cos(2 * numpy.pi * 20.0e9 * times + 0.7))
-    assert abs(20 * math.log10(amplitude(linear, bench.STEP, 20.0e9))) > 0.05
+    assert abs(20 * math.log10(amplitude(linear, wakeup.STEP, 20.0e9))) > 0.05
+
+
+# DEVICE VOLTAGES
+
+@pytest.mark.parametrize("slow_emitter, fast_emitter", [(0.1, 0.3), (0.3, 0.1)])
+def test_scan_figures_are_the_worse_of_the_ramps(slow_emitter, fast_emitter):
+    # A lower emitter raises VCE and lowers reverse VEB, so each figure comes from a different ramp.
+    found = tables()
+    found["slow"] = table(emitter=slow_emitter)
+    found["fast"] = table(emitter=fast_emitter, stop=165e-9)
+    result = {figure.name: figure for figure in bench.measure(found, DEVICES) if isinstance(figure, scan.Figure)}
+    low, high = sorted((slow_emitter, fast_emitter))
+    assert result["vce_max_v"].value == pytest.approx(2.8 + IF_VOLTS / 2 - low, abs=1e-3)
+    assert result["veb_reverse_max_v"].value == pytest.approx(high - 0.9)
+    assert result["lv_mos_max_v"].value == pytest.approx(0.9 - low)
+
+
+def test_a_missing_scan_vector_names_the_run():
+    found = tables()
+    del found["fast"]["@q.xdut.xqb.qnpn13g2[ic]"]
+    with pytest.raises(MeasureError, match=r"the fast run: no vector @q.xdut.xqb.qnpn13g2\[ic\]"):
+        figures(found)
 
 
 # AGREEMENT WITH THE SETTLED RUN
@@ -145,7 +181,7 @@ def test_a_run_short_of_the_window_fails():
 
 def test_a_step_past_the_longest_fails():
     found = tables()
-    found["settled"] = table(stop=165e-9, longest=2 * bench.LONGEST_STEP)
+    found["settled"] = table(stop=165e-9, longest=2 * wakeup.LONGEST_STEP)
     with pytest.raises(MeasureError, match="over the 4 ps that the resampling allows"):
         figures(found)
 
@@ -159,8 +195,12 @@ def test_a_missing_column_fails():
 
 # COMMAND LINE
 
-def run(*arguments, folder=None):
-    return run_post_script(SCRIPT, *arguments, folder=folder)
+def run(*arguments, folder=None, netlist=NETLIST):
+    return run_post_script(SCRIPT, *arguments, "--netlist", netlist, folder=folder)
+
+
+def printed_figures(done):
+    return dict(line.split(" = ") for line in done.stdout.splitlines() if not line.startswith("#"))
 
 
 def write_runs(folder, found):
@@ -179,10 +219,10 @@ def test_signoff_run_prints_every_figure(tmp_path):
     write_runs(tmp_path, tables())
     done = run(*FILES, folder=tmp_path)
     assert done.returncode == 0, done.stderr
-    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert list(printed) == ["gain_db", "gain_fast_db", "gain_settled_db"]
-    for value in printed.values():
-        assert float(value) == pytest.approx(HAND_GAIN_DB, abs=0.01)
+    printed = printed_figures(done)
+    assert list(printed) == ["gain_db", "gain_fast_db", "gain_settled_db"] + SCAN_NAMES
+    for name in ("gain_db", "gain_fast_db", "gain_settled_db"):
+        assert float(printed[name]) == pytest.approx(HAND_GAIN_DB, abs=0.01)
 
 
 def test_a_failed_ramp_prints_nothing(tmp_path):
@@ -220,6 +260,7 @@ def test_an_empty_file_fails(tmp_path):
 # The stand-in multiplies the RF pin by the LO pins' difference and by VCC over vdd, with a gain of 10.
 # The LO pins see no load, so their difference is 0.448276 V, and the IF at 1 GHz is
 # 10 * 0.448276 / 2 = 2.24138 times the RF pin, 7.0103 dB, once VCC stands at vdd.
+# A diode-connected npn13G2 on 10 kohm from VCC gives the scan one device that conducts.
 MIXER = """
 .param vdd = 3.3
 .subckt micromixer VCC GND RF LOP LON IFP IFN PD
@@ -227,28 +268,54 @@ Cpin RF GND 100f
 Bif IFP IFN v = 10 * v(RF) * (v(LOP) - v(LON)) * v(VCC) / {vdd}
 Rcommon IFN VCC 1k
 Rpd PD GND 1meg
+Rdiode VCC DIODE 10k
+XDIODE DIODE DIODE GND GND npn13G2 Nx=1
 .ends micromixer
 """
 HAND_MIXER_GAIN_DB = 7.0103
 
+# The scan refuses ideal elements, so it reads the stand-in's kit device from a netlist of its own.
+MIXER_SCAN = """
+.subckt micromixer VCC GND RF LOP LON IFP IFN PD
+XDIODE DIODE DIODE GND GND npn13G2 Nx=1
+.ends micromixer
+"""
 
-def simulate(deck, folder, stand_in):
+
+def simulate(deck, folder, stand_in, models=""):
     # signoff adds the configuration's options, and the deck's step control rests on its reltol.
     options = re.search(r'(?m)^options = "(.*)"$', CONFIGURATION.read_text())[1]
     title, rest = deck.read_text().split("\n", 1)
-    (folder / deck.name).write_text(f"{title}\n.option {options}\n{stand_in}\n{rest}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / deck.name).write_text(f"{title}\n.option {options}\n{models}{stand_in}\n{rest}")
+
+    # The decks include the scan list from $ROOT, here the run folder.
+    environment = dict(os.environ, ROOT=str(folder))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stdout + done.stderr
     return done.stdout
 
 
 def test_startup_deck_gives_the_hand_gain(tmp_path):
-    simulate(STARTUP_DECK, tmp_path, MIXER)
-    done = run(*FILES, folder=tmp_path)
+    assert os.environ.get("PDK_ROOT"), "the stand-in's npn13G2 needs PDK_ROOT"
+    models = f".lib {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ\n"
+    netlist = tmp_path / "mixer_scan.spice"
+    netlist.write_text(MIXER_SCAN)
+    include = tmp_path / "benches" / "micromixer" / "scan.inc"
+    include.parent.mkdir(parents=True)
+    include.write_text(scan.include(scan.read_devices(netlist), "the stand-in"))
+
+    simulate(STARTUP_DECK, tmp_path, MIXER, models)
+    done = run(*FILES, folder=tmp_path, netlist=netlist)
     assert done.returncode == 0, done.stderr
-    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
-    for value in printed.values():
-        assert float(value) == pytest.approx(HAND_MIXER_GAIN_DB, abs=0.01)
+    printed = printed_figures(done)
+    assert list(printed) == ["gain_db", "gain_fast_db", "gain_settled_db", "vce_max_v", "veb_reverse_max_v"]
+    for name in ("gain_db", "gain_fast_db", "gain_settled_db"):
+        assert float(printed[name]) == pytest.approx(HAND_MIXER_GAIN_DB, abs=0.01)
+
+    # The diode's VCE is its VBE. Its emitter sits at or under its base, level with it at t = 0.
+    assert 0.6 < float(printed["vce_max_v"]) < 1.0
+    assert float(printed["veb_reverse_max_v"]) == pytest.approx(0, abs=1e-3)
 
 
 # The stand-in draws 3.3 V / 33 kohm = 100 uA from VCC and 3.3 V / 330 kohm = 10 uA from PD, 110 uA.

@@ -44,11 +44,13 @@ Cpace paced 0 1p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+.include $ROOT/benches/micromixer/scan.inc
+save v(ifp) v(ifn) v(rfpin) v(pd) $scan
 
 * RUN TIMES
 * The tones start 50 ns after the ramp, the wake-up row's limit, and run 5 ns before the last 10 ns
-* that the post script measures. Each file begins 50 ps before its window to give the resampling a
-* point on either side.
+* that the post script measures. The ramps are written whole for the device scan. The settled run's
+* file begins 50 ps before its window to give the resampling a point on either side.
 let settle = 50n
 let lead = 5n
 let window = 10n
@@ -64,9 +66,8 @@ let ramp = 10u
 alterparam ramp = $&ramp
 reset
 let stop = ramp + settle + lead + window
-let save = stop - window - 50p
-tran 1p $&stop $&save 1n uic
-wrdata startup_slow.txt v(ifp) v(ifn) v(rfpin)
+tran 1p $&stop 0 1n uic
+wrdata startup_slow.txt v(ifp) v(ifn) v(rfpin) v(pd) $scan
 destroy all
 
 * FAST RAMP
@@ -74,14 +75,14 @@ let ramp = 100n
 alterparam ramp = $&ramp
 reset
 let stop = ramp + settle + lead + window
-let save = stop - window - 50p
-tran 1p $&stop $&save 1n uic
-wrdata startup_fast.txt v(ifp) v(ifn) v(rfpin)
+tran 1p $&stop 0 1n uic
+wrdata startup_fast.txt v(ifp) v(ifn) v(rfpin) v(pd) $scan
 destroy all
 
 * SETTLED
 alterparam settled = 1
 reset
+let save = stop - window - 50p
 tran 1p $&stop $&save 1n
 wrdata startup_settled.txt v(ifp) v(ifn) v(rfpin)
 .endc

@@ -42,17 +42,16 @@ let vce_q8 = v(ifn) - v(xdut.eb)
 let vce_qb1 = v(xdut.base) - v(xdut.xqb1.e_array)
 let vce_qb2 = v(xdut.middle) - v(xdut.xqb2.e_array)
 let vce_lo1 = v(xdut.vlo) - v(xdut.xbias.xlo1.e_array)
-let vce_lo2 = v(xdut.xbias.lo1) - v(xdut.xbias.xlo2.e_array)
-let vce_lo3 = v(xdut.xbias.lo2) - v(xdut.xbias.xlo3.e_array)
-let vce_cas1 = v(xdut.vcas) - v(xdut.xbias.xcas1.e_array)
-let vce_cas2 = v(xdut.xbias.cas1) - v(xdut.xbias.xcas2.e_array)
+let vce_lo2 = v(xdut.vcas) - v(xdut.xbias.xlo2.e_array)
+let vce_sense_in = v(xdut.xbias.lo2) - v(xdut.xbias.xlo_sense.e_in)
+let vce_sense_out = v(xdut.xbias.sense_out) - v(xdut.xbias.xlo_sense.e_out)
 let vce_ptat_a = v(xdut.xbias.qa)
 
 * The PTAT core's eight-unit device sits about 2.1 V under its PMOS diode but carries 4 uA to 6 uA a
 * unit, under the row's 10 uA, so it has no column here, where every column counts at any current.
 
-linearize v(ifp) v(ifn) v(rfpin) i(vrf) i(vcc) v(lop) v(lon) vce_q1 vce_q2 vce_q3 vce_qc2 vce_q5 vce_q6 vce_q7 vce_q8 vce_qb1 vce_qb2 vce_lo1 vce_lo2 vce_lo3 vce_cas1 vce_cas2 vce_ptat_a
-wrdata twotone.txt v(ifp) v(ifn) v(rfpin) i(vrf) i(vcc) v(lop) v(lon) vce_q1 vce_q2 vce_q3 vce_qc2 vce_q5 vce_q6 vce_q7 vce_q8 vce_qb1 vce_qb2 vce_lo1 vce_lo2 vce_lo3 vce_cas1 vce_cas2 vce_ptat_a
+linearize v(ifp) v(ifn) v(rfpin) i(vrf) i(vcc) v(lop) v(lon) vce_q1 vce_q2 vce_q3 vce_qc2 vce_q5 vce_q6 vce_q7 vce_q8 vce_qb1 vce_qb2 vce_lo1 vce_lo2 vce_sense_in vce_sense_out vce_ptat_a
+wrdata twotone.txt v(ifp) v(ifn) v(rfpin) i(vrf) i(vcc) v(lop) v(lon) vce_q1 vce_q2 vce_q3 vce_qc2 vce_q5 vce_q6 vce_q7 vce_q8 vce_qb1 vce_qb2 vce_lo1 vce_lo2 vce_sense_in vce_sense_out vce_ptat_a
 .endc
 
 .end

@@ -1,13 +1,10 @@
-.subckt micromixer_bias VCC GND BASE VLO VCAS PD
-
-* PD INVERTER
-Xpd_inverterp PDB PD VCC VCC sg13_hv_pmos w=4u l=0.5u ng=1
-Xpd_invertern PDB PD GND GND sg13_hv_nmos w=2u l=0.5u ng=1
+.subckt micromixer_bias VCC GND BASE VLO VCAS PD PDB PDL HARD LOOP_HOLD PRE_GATE
 
 * CURRENT COPIES
-* One finger carries the reference current. OUT1 feeds the PTAT core, OUT2 the start-up's sense
-* resistor, OUT3 IZ into the loop, OUT4 the VLO stack and OUT5 the VCAS stack.
-Xcopies PG QA SENSE BASE VLO VCAS VCC mirror_bias
+* One finger carries the reference current. OUT1 feeds the PTAT core through the precharge reference,
+* OUT2 the start-up's sense resistor, OUT3 IZ into the loop, OUT4 the VLO stack, OUT5 the loop hold's
+* pull-up and OUT6 the VLO boost.
+Xcopies PG PRE_GATE SENSE BASE VLO LOOP_HOLD BOOST_SOURCE VCC mirror_bias
 Xcopies_off PG PDB VCC VCC sg13_hv_pmos w=2u l=0.5u ng=1
 
 * PTAT CORE
@@ -16,31 +13,63 @@ Xcopies_off PG PDB VCC VCC sg13_hv_pmos w=2u l=0.5u ng=1
 Xptat_a QA GND GND device_ptat_a
 Xptat_b PG QA GND GND device_ptat_b
 
+* PRECHARGE REFERENCE
+* The diode-connected NMOS lifts OUT1's drain one VGS over QA, so the precharge follower on node A,
+* with its body effect matched, stops about one VBE of ptat_a up.
+Xpre_reference PRE_GATE PRE_GATE QA GND sg13_hv_nmos w=40u l=0.5u ng=1
+
 * START-UP
 * The sense inverter runs from PDB, so with PD high it holds the start-up device off and draws
 * nothing. With PD low it turns the start-up device on until the reference carries about half
 * its current and the sense resistor lifts SENSE over the inverter's threshold.
 Xsense1 SENSE SENSEM GND resistor_sense
 Xsense2 SENSEM GND GND resistor_sense
-Xstart_inverterp START SENSE PDB VCC sg13_hv_pmos w=0.5u l=2u ng=1
-Xstart_invertern START SENSE GND GND sg13_hv_nmos w=4u l=0.5u ng=1
-Xstart PG START GND GND sg13_hv_nmos w=2u l=0.5u ng=1
-
-* HOLD SWITCHES
-Xhold_qa QA PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1
-Xhold_base BASE PD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
-Xhold_vcas VCAS PD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
-Xhold_vlo VLO PD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
+Xstart_inverterp START SENSE PDB VCC sg13_hv_pmos w=0.15u l=2.4u ng=1
+Xstart_invertern START SENSE GND GND sg13_hv_nmos w=1u l=0.5u ng=1
+Xstart PG START GND GND sg13_hv_nmos w=1u l=1u ng=1
+Xstart_hold START PDL GND GND sg13_hv_nmos w=0.5u l=0.5u ng=1
 
 * VLO STACK
-* Three diodes and half a loop resistor's drop more than the loop, so Q1's collector stays at or
-* above its base at LO balance in every corner.
-Xlo1 VLO LO1 GND device_stack
-Xlo2 LO1 LO2 GND device_stack
-Xlo3 LO2 LO3 GND device_stack
+* Two diodes and the input of a three-to-four sense mirror stand where three diodes stood, so VLO
+* keeps its level within 30 mV. VCAS is the first tap, a diode under VLO, so it rises and falls with
+* VLO and QC2's collector junction cannot lift EA over the quad's bases.
+Xlo1 VLO VCAS GND device_stack
+Xlo2 VCAS LO2 GND device_stack
+Xlo_sense LO2 SENSE_OUT LO3 GND mirror_sense
 Xlo_offset LO3 GND GND resistor_lo_offset
 
-* VCAS STACK
-Xcas1 VCAS CAS1 GND device_stack
-Xcas2 CAS1 GND GND device_stack
+* LOOP HOLD
+* OUT5 lifts LOOP_HOLD until the sense mirror's four thirds of the stack current pass it, which they
+* do once the stack carries three quarters of OUT4, about 0.1 V under VLO's running level. Once the
+* loop runs, Q1's base holds LOOP_HOLD down, since QC2's and the quad's base currents take too much
+* of the stack current for the sense alone. The cascode keeps the sense mirror's collector a VGS
+* under VCAS.
+Xhold_cascode LOOP_HOLD VCAS SENSE_OUT GND sg13_hv_nmos w=2u l=0.5u ng=1
+Xhold_running LOOP_HOLD BASE GND GND sg13_hv_nmos w=1u l=1u ng=1
+Xhold_pd VCC PD LOOP_HOLD GND sg13_hv_nmos w=1u l=0.5u ng=1
+
+* VLO BOOST
+* While the loop is held, OUT6 charges the LO bases' couplers through VLO. The NAND's strong PMOS
+* stops the boost as soon as LOOP_HOLD leaves VCC. The bases lag VLO by the boost current through
+* their bias resistors, so the boost runs in bursts at the trip level until the bases have caught
+* up. In power-down a PMOS ties OUT6's drain to VCC, where PG's rise would otherwise lift it over
+* the supply.
+Xboost_nandp1 BOOSTB LOOP_HOLD VCC VCC sg13_hv_pmos w=2u l=0.5u ng=1
+Xboost_nandp2 BOOSTB PDB VCC VCC sg13_hv_pmos w=0.5u l=0.5u ng=1
+Xboost_nandn1 BOOSTB LOOP_HOLD BOOST_MIDDLE GND sg13_hv_nmos w=0.5u l=1u ng=1
+Xboost_nandn2 BOOST_MIDDLE PDB GND GND sg13_hv_nmos w=1u l=0.5u ng=1
+Xboost VLO BOOSTB BOOST_SOURCE VCC sg13_hv_pmos w=4u l=0.5u ng=1
+Xboost_tie BOOST_SOURCE PDB VCC VCC sg13_hv_pmos w=0.5u l=0.5u ng=1
+
+* POWER-DOWN HOLDS
+* The holds let go once the reference is up, so the start-up's swing on PG cannot pull the held nodes
+* under ground.
+Xhard_reference HARD SENSE GND GND sg13_hv_nmos w=1u l=1u ng=1
+Xhold_qa QA PDL GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+Xhold_vcas VCAS HARD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
+Xhold_lo2 LO2 HARD GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+Xhold_vlo VLO HARD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
+
+* ENTRY SINKS
+Xsink_vlo VLO PDL GND GND sg13_hv_nmos w=1u l=1u ng=1
 .ends micromixer_bias

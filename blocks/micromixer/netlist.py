@@ -7,7 +7,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 CELLS = ROOT / "cells"
-PARTS = ("top.spice", "bias.spice")
+PARTS = ("top.spice", "bias.spice", "sequence.spice")
 OUTPUT = HERE / "micromixer.spice"
 
 # Kit devices that the block places directly.

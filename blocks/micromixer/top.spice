@@ -26,15 +26,37 @@ Xlo_biasn VLO LOBN GND resistor_lo_bias
 Xloadp VCC IFP GND resistor_rppd
 Xloadn VCC IFN GND resistor_rppd
 
-* BIAS
-Xbias VCC GND BASE VLO VCAS PD micromixer_bias
+* BIAS AND SEQUENCE
+Xbias VCC GND BASE VLO VCAS PD PDB PDL HARD LOOP_HOLD PRE_GATE micromixer_bias
+Xsequence VCC GND PD PDB PDL HARD SINK_GATE A VLO VCAS micromixer_sequence
 
-* POWER-DOWN SWITCHES
-* PD holds node A, the quad emitters and Q2's collector at ground. The precharge follower waits for the
-* wake-up issue at its size, with its gate at GND, so that node A carries its load already.
-Xhold_a A PD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
-Xhold_ea EA PD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
-Xhold_eb EB PD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
-Xhold_c2 C2 PD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
-Xfollower VCC GND A GND sg13_hv_nmos w=10u l=0.45u ng=1
+* PRECHARGE
+* The follower lifts node A to about one VBE of ptat_a less its own threshold, under Q3's conduction,
+* and turns itself off once the loop lifts node A. Its drain switch splits VCC in power-down. The
+* switch is a PMOS on the PD pin, since an NMOS on PDB would lift PDB over VCC as the follower's
+* drain rises. In power-down a keeper holds the drain a threshold under PDL, so the PD edge cannot
+* pull it under ground.
+Xprecharge_enable PRECHARGE PD VCC VCC sg13_hv_pmos w=4u l=0.45u ng=1
+Xprecharge_keeper VCC PDL PRECHARGE GND sg13_hv_nmos w=0.5u l=0.5u ng=1
+Xprecharge PRECHARGE PRE_GATE A GND sg13_hv_nmos w=4u l=0.45u ng=1
+
+* LOOP HOLD
+* Until the VLO stack is up, IZ goes to ground.
+Xhold_base BASE LOOP_HOLD GND GND sg13_hv_nmos w=4u l=0.45u ng=1
+
+* STANDING SINKS
+* About 1 uA a unit keeps EA and EB a VBE under the LO bases rather than at their peak, so Q1 does
+* not first conduct from a peak-detected collector.
+Xsink_ea EA SINK_GATE GND GND sg13_hv_nmos w=0.15u l=10u ng=1
+Xsink_eb EB SINK_GATE GND GND sg13_hv_nmos w=0.15u l=10u ng=1
+
+* POWER-DOWN ENTRY
+* The cut joins Q1's base to node A. Q2's collector falls through a sink, and node A and the loop's
+* middle are held once HARD rises.
+Xcut BASE PDL A GND sg13_hv_nmos w=4u l=0.45u ng=1
+Xsink_c2 C2 PDL GND GND sg13_hv_nmos w=0.15u l=3u ng=1
+Xentry_ea EA PDL GND GND sg13_hv_nmos w=0.15u l=3u ng=1
+Xentry_eb EB PDL GND GND sg13_hv_nmos w=0.15u l=3u ng=1
+Xhold_a A HARD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
+Xhold_middle MIDDLE HARD GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 .ends micromixer

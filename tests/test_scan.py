@@ -1,0 +1,330 @@
+import importlib.util
+import os
+import subprocess
+from pathlib import Path
+
+import numpy
+import pytest
+
+from pismo.measure import scan, twotone
+from pismo.measure.twotone import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+BLOCK = ROOT / "blocks" / "micromixer" / "micromixer.spice"
+SCRIPT = ROOT / "benches" / "micromixer" / "scan.py"
+
+PERIOD = 1 / scan.LO
+
+
+def uneven(stop, seed=3, longest=4e-12):
+    steps = numpy.random.default_rng(seed).uniform(0.2, 1.0, int(2 * stop / longest) + 10) * longest
+    times = numpy.concatenate([[0], numpy.cumsum(steps)])
+    return numpy.append(times[times < stop], stop)
+
+
+def npn(name, collector="c", base="b", emitter="e", units=1, representative_units=1):
+    return scan.Npn(name, collector, base, emitter, units, representative_units, 1, f"@q.{name}.qnpn13g2[ic]")
+
+
+def devices(*groups, mos=()):
+    return scan.Devices(list(groups), list(mos), [])
+
+
+# DEVICE TABLE OF THE BLOCK
+
+def test_block_groups_and_units():
+    table = scan.read_devices(BLOCK)
+    groups = {group.instance: group for group in table.npn}
+    assert len(groups) == 16
+
+    # Q1 is six unit instances on one set of nets.
+    q1 = groups["xdut.xq1.xq_1"]
+    assert (q1.collector, q1.base, q1.emitter) == ("xdut.eb", "xdut.base", "xdut.xq1.e_array")
+    assert (q1.units, q1.members, q1.representative_units) == (6, 6, 1)
+    assert q1.current == "@q.xdut.xq1.xq_1.qnpn13g2[ic]"
+
+    # The quad's four switching devices have two units each, on the bench's IF nets.
+    quad = [group for name, group in groups.items() if name.startswith("xdut.xquad.")]
+    assert sorted((group.collector, group.emitter, group.units) for group in quad) == [
+        ("ifn", "xdut.ea", 2), ("ifn", "xdut.eb", 2), ("ifp", "xdut.ea", 2), ("ifp", "xdut.eb", 2)]
+
+    # Two dummies in each of the 10 HBT cells and four in the quad.
+    assert len(table.dummies) == 24
+    assert all(".xdummy" in name for name in table.dummies)
+
+    assert len(table.mos_of("hv")) == 76
+    assert table.mos_of("lv") == []
+
+
+def test_block_emitter_on_ground_has_no_vector():
+    table = scan.read_devices(BLOCK)
+    ptat = next(group for group in table.npn if group.instance == "xdut.xbias.xptat_a.xq_1")
+    assert ptat.emitter == "0"
+    assert "v(0)" not in scan.vectors(table)
+
+
+def test_scan_list_leaves_out_the_deck_columns():
+    names = scan.vectors(scan.read_devices(BLOCK))
+    assert len(names) == len(set(names))
+    assert not set(names) & set(scan.DECK_COLUMNS)
+    assert "v(xdut.eb)" in names and "@q.xdut.xquad.xa_1.qnpn13g2[ic]" in names
+
+
+def test_an_unknown_kit_device_is_refused():
+    with pytest.raises(MeasureError, match="xdut.xcells.xq2 places nokit_npn, which is no subcircuit"):
+        scan.read_devices(CASES / "scan_unknown.spice")
+
+
+BROKEN = [
+    (".subckt other A\n.ends other\n", "no subcircuit micromixer"),
+    (".subckt micromixer VCC GND RF LOP LON IFP IFN PD\nXa VCC GND inner\n.ends micromixer\n"
+     ".subckt inner A B C\n.ends inner\n", "connects 2 nets to inner, which has 3 ports"),
+    (".subckt micromixer VCC GND RF LOP LON IFP IFN PD\nXq VCC RF GND npn13G2 Nx=1\n.ends micromixer\n",
+     "connects 3 nets to npn13g2, which has 4 terminals"),
+    (".subckt micromixer VCC GND RF LOP LON IFP IFN PD\nR1 VCC GND 1k\n.ends micromixer\n", "cannot read"),
+    (".subckt micromixer VCC GND RF LOP LON IFP IFN PD\nXq VCC RF GND GND npn13G2 Nx=two\n.ends micromixer\n",
+     "Nx=two is not a number"),
+    (".subckt micromixer VCC GND RF LOP LON IFP IFN PD\nXq VCC RF GND GND npn13G2 Nx=1\n", "has no .ends"),
+    (".subckt micromixer VCC GND RF LOP LON IFP IFN PD\nXq VCC RF GND GND npn13G2 Nx==1\n.ends micromixer\n",
+     "cannot read the parameter"),
+    (".subckt micromixer VCC GND RF LOP LON IFP IFN PD\nXloop VCC GND RF LOP LON IFP IFN PD micromixer\n"
+     ".ends micromixer\n", "micromixer places itself"),
+]
+
+
+@pytest.mark.parametrize("text, words", BROKEN)
+def test_a_broken_netlist_is_refused(text, words):
+    with pytest.raises(MeasureError, match=words):
+        scan.device_table(text)
+
+
+def test_a_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(MeasureError, match="no netlist"):
+        scan.read_devices(tmp_path / "absent.spice")
+
+
+def test_dummies_are_left_out_and_units_add_up():
+    table = scan.read_devices(CASES / "scan_small.spice")
+    assert [group.instance for group in table.npn] == ["xdut.xqa", "xdut.xqb"]
+    assert table.npn[1].units == 2 and table.npn[1].representative_units == 2
+    assert table.dummies == ["xdut.xdummy"]
+    assert [(device.instance, device.kind) for device in table.mos] == [("xdut.xswitch", "hv"), ("xdut.xcore", "lv")]
+
+
+# SCAN INCLUDE
+
+def bench_script():
+    spec = importlib.util.spec_from_file_location("scan_bench", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_committed_include_is_current():
+    done = subprocess.run(["python3", str(SCRIPT), "--check"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+
+
+def test_a_stale_include_fails_the_check(tmp_path):
+    script = bench_script()
+    script.OUTPUT = tmp_path / "scan.inc"
+    script.OUTPUT.write_text("set scan = ( v(xdut.eb) )\n")
+    with pytest.raises(SystemExit, match="differs from what scan.py writes"):
+        script.main(["--check"])
+
+    script.main([])
+    script.main(["--check"])
+    assert script.OUTPUT.read_text().splitlines()[1].startswith("set scan = ( v(xdut.eb) ")
+
+
+def test_a_missing_include_fails_the_check(tmp_path):
+    script = bench_script()
+    script.OUTPUT = tmp_path / "scan.inc"
+    with pytest.raises(SystemExit, match="differs from what scan.py writes"):
+        script.main(["--check"])
+
+
+# LO-PERIOD MEANS
+
+def test_period_means_of_a_ramp_on_uneven_steps():
+    # The mean of v = t over the period from k T to (k + 1) T is (k + 1/2) T, whatever the samples.
+    times = uneven(20 * PERIOD + 0.3 * PERIOD)
+    means = scan.period_means(times, times)
+    index = numpy.floor(times / PERIOD + 1e-6)
+    whole = index < 20
+    assert means[whole] == pytest.approx((index[whole] + 0.5) * PERIOD, rel=1e-9)
+
+
+def test_a_trailing_part_period_has_no_mean():
+    times = uneven(3.5 * PERIOD)
+    means = scan.period_means(times, numpy.ones(len(times)))
+    assert numpy.all(numpy.isnan(means[times >= 3 * PERIOD]))
+    assert means[times < 3 * PERIOD] == pytest.approx(1.0)
+
+
+def test_the_lo_averages_out_of_a_period_mean():
+    # The trapezoid rule on steps of up to 4 ps leaves about 0.1 % of the swing, far under 10 uA.
+    times = uneven(10 * PERIOD)
+    means = scan.period_means(times, 2e-6 + 40e-6 * numpy.sin(2 * numpy.pi * scan.LO * times + 0.3))
+    assert means[times < 10 * PERIOD - PERIOD / 1e4] == pytest.approx(2e-6, abs=0.1e-6)
+
+
+# CONDUCTION (W3)
+
+def conduction(mean, vce=3.3, times=None):
+    times = uneven(40 * PERIOD) if times is None else times
+    current = mean + 40e-6 * numpy.sin(2 * numpy.pi * scan.LO * times)
+    return times, current, vce
+
+
+def two_groups(mean, units=1, representative_units=1):
+    # A running device at 1.0 V carries 100 uA. The other swings by the LO's displacement current at 3.3 V.
+    times, current, _ = conduction(mean)
+    table = {
+        "time": times,
+        "v(run_c)": numpy.full(len(times), 1.0),
+        "@q.running.qnpn13g2[ic]": numpy.full(len(times), 100e-6),
+        "v(swing_c)": numpy.full(len(times), 3.3),
+        "@q.swinging.qnpn13g2[ic]": current,
+    }
+    found = devices(npn("running", "run_c", "0", "0"),
+                    npn("swinging", "swing_c", "0", "0", units, representative_units))
+    return scan.vce_max(table, found)
+
+
+@pytest.mark.parametrize("mean, counted", [(0.2e-6, False), (15e-6, True), (9.9e-6, False), (10.1e-6, True)])
+def test_vce_counts_on_the_period_mean_of_the_current(mean, counted):
+    figure = two_groups(mean)
+    assert figure.value == pytest.approx(3.3 if counted else 1.0)
+    assert figure.device == ("swinging" if counted else "running")
+
+
+@pytest.mark.parametrize("mean, counted", [(19.8e-6, False), (20.2e-6, True)])
+def test_a_two_unit_representative_needs_twice_the_current(mean, counted):
+    assert two_groups(mean, units=2, representative_units=2).value == pytest.approx(3.3 if counted else 1.0)
+
+
+def test_a_group_of_two_single_units_judges_its_representative_alone():
+    assert two_groups(15e-6, units=2, representative_units=1).value == pytest.approx(3.3)
+
+
+def test_a_block_that_never_conducts_fails():
+    times, current, _ = conduction(0.2e-6)
+    table = {"time": times, "v(c)": numpy.full(len(times), 3.3), "@q.q.qnpn13g2[ic]": current}
+    with pytest.raises(MeasureError, match="never conducted"):
+        scan.vce_max(table, devices(npn("q", "c", "0", "0")))
+
+
+def test_a_larger_vce_where_the_current_does_not_count():
+    # 3.0 V for the first 20 periods with no current, then 1.2 V at 100 uA.
+    times = uneven(40 * PERIOD)
+    late = times >= 20 * PERIOD
+    table = {"time": times, "v(c)": numpy.where(late, 1.2, 3.0), "@q.q.qnpn13g2[ic]": numpy.where(late, 100e-6, 0.0)}
+    figure = scan.vce_max(table, devices(npn("q", "c", "0", "0")))
+    assert figure.value == pytest.approx(1.2)
+    assert figure.time >= 20 * PERIOD
+
+
+# GREATEST IN BOTH ORDERS
+
+def peaks(first, second):
+    times = numpy.union1d(uneven(10 * PERIOD), [5 * PERIOD])
+    bump = numpy.exp(-((times - 5 * PERIOD) / PERIOD) ** 2)
+    return times, first * bump, second * bump
+
+
+@pytest.mark.parametrize("order", [("one", "two"), ("two", "one")])
+def test_vce_and_veb_take_the_greater_device(order):
+    times, low, high = peaks(1.3, 1.5)
+    # VCE peaks at 1.1 V on one and 1.0 V on two, reverse VEB at 0.2 V on one and 0.5 V on two.
+    table = {"time": times, "v(c_one)": low, "v(c_two)": high, "v(e_one)": 0.2 * low / 1.3,
+             "v(e_two)": 0.5 * high / 1.5,
+             "@q.one.qnpn13g2[ic]": numpy.full(len(times), 1e-3), "@q.two.qnpn13g2[ic]": numpy.full(len(times), 1e-3)}
+    groups = {name: npn(name, f"c_{name}", "0", f"e_{name}") for name in ("one", "two")}
+    found = devices(*(groups[name] for name in order))
+
+    vce = scan.vce_max(table, found)
+    assert (vce.device, vce.value) == ("one", pytest.approx(1.1))
+    veb = scan.veb_reverse_max(table, found)
+    assert (veb.device, veb.value) == ("two", pytest.approx(0.5))
+
+
+@pytest.mark.parametrize("kind", ["hv", "lv"])
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_mos_takes_the_greater_device(kind, order):
+    times, low, high = peaks(1.1, 1.4)
+    table = {"time": times, "v(g_one)": low, "v(g_two)": high}
+    both = [scan.Mos("one", kind, "0", "g_one", "0", "0"), scan.Mos("two", kind, "0", "g_two", "0", "0")]
+    figure = scan.mos_max(table, devices(mos=[both[index] for index in order]), kind)
+    assert (figure.name, figure.device, figure.value) == (f"{kind}_mos_max_v", "two", pytest.approx(1.4))
+
+
+@pytest.mark.parametrize("drain, gate, source, expected", [
+    (0.2, 2.9, 0.0, 2.9),
+    (3.1, 0.1, 0.0, 3.1),
+    (0.0, -0.4, 1.5, 1.9),
+    (2.5, 0.5, 1.0, 2.0),
+])
+def test_mos_takes_the_greatest_of_vgs_vds_and_vgd(drain, gate, source, expected):
+    times = uneven(4 * PERIOD)
+    steady = numpy.ones(len(times))
+    table = {"time": times, "v(d)": drain * steady, "v(g)": gate * steady, "v(s)": source * steady}
+    figure = scan.mos_max(table, devices(mos=[scan.Mos("m", "hv", "d", "g", "s", "0")]), "hv")
+    assert figure.value == pytest.approx(expected)
+
+
+def test_a_class_without_devices_prints_a_line_without_a_figure():
+    times = uneven(40 * PERIOD)
+    steady = numpy.ones(len(times))
+    table = {"time": times, "v(c)": steady, "v(b)": 0.9 * steady, "v(g)": 3.3 * steady,
+             "@q.q.qnpn13g2[ic]": 1e-3 * steady}
+    found = devices(npn("q", "c", "b", "0"), mos=[scan.Mos("m", "hv", "0", "g", "0", "0")])
+    figures = scan.scan(table, found)
+    lines = scan.printed(figures)
+    assert [line.split(" = ")[0] for line in lines if " = " in line] == [
+        "vce_max_v", "veb_reverse_max_v", "hv_mos_max_v"]
+    assert "# the block holds no sg13_lv device, so lv_mos_max_v is not printed" in lines
+    assert not any("=" in line for line in lines if line.startswith("#"))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_of_two_runs_in_both_orders(order):
+    slow = [scan.Figure("vce_max_v", 1.2, "a", 0.0), scan.Figure("veb_reverse_max_v", 0.3, "b", 0.0), "hv", "lv"]
+    fast = [scan.Figure("vce_max_v", 1.1, "c", 0.0), scan.Figure("veb_reverse_max_v", 0.4, "d", 0.0), "hv", "lv"]
+    runs = [slow, fast]
+    found = scan.worst(*(runs[index] for index in order))
+    assert [(figure.device, figure.value) for figure in found[:2]] == [("a", 1.2), ("d", 0.4)]
+    assert found[2:] == ["hv", "lv"]
+
+
+# MISSING INPUT
+
+def test_a_missing_vector_is_named():
+    times = uneven(4 * PERIOD)
+    table = {"time": times, "v(c)": numpy.ones(len(times))}
+    with pytest.raises(MeasureError, match=r"no vector @q.q.qnpn13g2\[ic\]"):
+        scan.scan(table, devices(npn("q", "c", "0", "0")))
+
+
+def test_a_missing_time_column_fails():
+    with pytest.raises(MeasureError, match="no time column"):
+        scan.scan({"v(c)": numpy.ones(4)}, devices(npn("q", "c", "0", "0")))
+
+
+# REVERSE VEB AGAINST NGSPICE
+
+def test_reverse_veb_against_a_hand_set_operating_point(tmp_path):
+    # Base 0 V, emitter 0.7 V and collector 1 V are held by sources, so the scan must read 0.7 V.
+    assert os.environ.get("PDK_ROOT"), "the npn13G2 model needs PDK_ROOT"
+    netlist = CASES / "scan_veb.spice"
+    table = scan.read_devices(netlist)
+    (tmp_path / "scan.inc").write_text(scan.include(table, "tests/cases/scan_veb.spice"))
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerHBT.lib"
+    title, body = (CASES / "scan_veb.sp").read_text().split("\n", 1)
+    (tmp_path / "veb.sp").write_text(f"{title}\n.lib {models} hbt_typ\n.include {netlist}\n{body}")
+
+    done = subprocess.run(["ngspice", "-b", "veb.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    figure = scan.veb_reverse_max(twotone.read_waveform(tmp_path / "scan_veb.txt"), table)
+    assert figure.value == pytest.approx(0.7, abs=1e-3)

@@ -31,9 +31,9 @@ Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOF
 | `pismo/` | the library: kit data, the cell type, the npn13G2 array, pair, quad, HBT and MOS mirror, rppd resistor, cap_cmim coupler and guard-ring generators, pictures, the closed-form IIP3 model (`pismo/theory`), the measurements (`pismo/measure`) and our own layout rules (`pismo/rules`) |
 | `cells/` | the subcircuits that the generators write, committed and compared with each build |
 | `signoff/` | `primitives.toml`, `micromixer.toml`, the locked limits and `pending` |
-| `blocks/micromixer/` | the micromixer's hand-written top and bias, the script that writes its schematic, and its description |
+| `blocks/micromixer/` | the micromixer's hand-written top, bias and power sequence, the script that writes its schematic, and its description |
 | `benches/` | ngspice decks of the primitives' rows and of the micromixer, with the twotone post script |
-| `studies/` | study decks and their Makefiles, the IIP3 study in `studies/iip3` with its report `doc/studies/iip3.md` |
+| `studies/` | study decks and their Makefiles, the IIP3 study in `studies/iip3` with its report `doc/studies/iip3.md`, and the VLO wake-level study in `studies/wake-level` |
 | `tests/` | pytest tests |
 | `doc/` | the cell datasheet, cell pictures, the design-review table `doc/design_review.rst`, the micromixer's figures `doc/micromixer.md` and study reports |
 

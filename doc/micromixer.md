@@ -1,6 +1,6 @@
 # Micromixer on the schematic
 
-The micromixer's schematic is `blocks/micromixer/micromixer.spice`: the RF coupler, Q1, the Q3 and Q2 mirror, the cascode QC2, the loop QB1 and QB2 with Q1's base bypass, the quad with its LO couplers and bias resistors, the loads, the power-down switches and the bias with its PTAT reference, start-up and diode stacks. `blocks/micromixer/README.md` lists each part, its cell and its size. The block holds no ideal element.
+The micromixer's schematic is `blocks/micromixer/micromixer.spice`: the RF coupler, Q1, the Q3 and Q2 mirror, the cascode QC2, the loop QB1 and QB2 with Q1's base bypass, the quad with its LO couplers and bias resistors, the loads, the bias with its PTAT reference, start-up and VLO stack, and the wake-up and power-down sequence. `blocks/micromixer/README.md` lists each part, its cell and its size. The block holds no ideal element.
 
 We ran both RF benches on the schematic with signoff at every corner of `signoff/micromixer.toml` and over 8 mismatch samples at tt:
 
@@ -16,23 +16,26 @@ The configuration sets reltol to 1e-6 for every run.
 | twotone | `benches/micromixer/twotone.sp` | the plan's test conditions, 15 ns at 0.25 ps, written out for `benches/micromixer/twotone.py` |
 | sparam | `benches/micromixer/sparam.sp` | AC at the RF pin from 50 ohm, LO pins at their bias behind 50 ohm, 21 points from 19.5 GHz to 20.5 GHz |
 | powerdown | `benches/micromixer/powerdown.sp` | PD and VCC at the supply with the LO running, mean current from VCC and PD |
-| startup | `benches/micromixer/startup.sp` | PD at 0 V while VCC ramps in 10 us and in 100 ns, gain against a settled run, checked by `benches/micromixer/startup.py` |
+| startup | `benches/micromixer/startup.sp` | PD at 0 V while VCC ramps in 10 us and in 100 ns, gain against a settled run and the device scan, checked by `benches/micromixer/startup.py` |
+| wakeup | `benches/micromixer/wakeup.sp` | PD falls at 5 ns and rises at 75 ns with the LO and one tone running, wake-up time, device scan and end point by `benches/micromixer/wakeup.py` |
+| wakeup_abort | `benches/micromixer/wakeup_abort.sp` | PD rises 15 ns after it fell, at tt and slow_cold, device scan and end point |
 
 The post script takes the IF differential signal, the RF pin, the supply current and one VCE column for each npn13G2 group from the deck's waveform file. `vce_max_v` counts every device at every time of the window, conducting or not, which is stricter than the row's 10 uA rule. The IM3 products stand at least 20 dB above the floor of the empty bins or the script fails, with the generators at 19.0 GHz, 20.0 GHz and 20.1 GHz.
 
 ## Results
 
+The wake-up issue's sequence changed the bias (the VLO stack's sense mirror, VCAS from the stack's tap, one more copy), so we ran twotone again with `signoff sim signoff/micromixer.toml twotone --schematic`. The table gives those runs.
+
 | figure | tt | slow_hot | fast_cold | fast_hot | slow_cold | 8 samples at tt | limit | least margin |
 |---|---|---|---|---|---|---|---|---|
-| icc_ma (mA) | 3.835 | 4.513 | 3.269 | 5.773 | 2.651 | 3.303 to 4.120 | ≤ 6 | 0.23 mA at fast_hot |
-| gain_db (dB) | 9.19 | 8.59 | 9.53 | 9.52 | 8.60 | 8.86 to 9.36 | ≥ 6 | 2.59 dB at slow_hot |
-| iip3_dbm (dBm) | 4.39 | 6.22 | 2.41 | 9.84 | -1.61 | 2.20 to 5.48 | ≥ -2 | 0.39 dB at slow_cold |
-| s11_db (dB) | -15.85 | -14.97 | -16.13 | -15.57 | -15.35 | | ≤ -10 | 4.97 dB at slow_hot |
-| vce_max_v (V) | 1.092 | 0.890 | 1.126 | 0.995 | 1.069 | 1.038 to 1.208 | ≤ 1.6, stretch ≤ 1.4 | 0.19 V to the stretch in a tt sample |
-| lo_if_db (dB), stretch | 39.46 | 43.27 | 37.99 | 38.77 | 41.12 | 35.90 to 47.70 | ≥ 40 over 8 samples | missed by 4.10 dB |
-| floor_margin_db (dB) | 39.2 | 42.8 | 35.2 | 36.8 | 42.4 | 37.2 to 39.2 | ≥ 20 | 15.2 dB at fast_cold |
+| icc_ma (mA) | 3.829 | not converged | 3.263 | 5.766 | 2.643 | 3.602 to 3.978 in 7 | ≤ 6 | 0.23 mA at fast_hot |
+| gain_db (dB) | 9.24 | not converged | 9.55 | 9.53 | 8.69 | 8.99 to 9.33 in 7 | ≥ 6 | 2.69 dB at slow_cold |
+| iip3_dbm (dBm) | 4.54 | not converged | 2.88 | 9.58 | -1.65 | | ≥ -2 | 0.35 dB at slow_cold |
+| vce_max_v (V) | 1.123 | not converged | 1.151 | 1.026 | 1.060 | | ≤ 1.6, stretch ≤ 1.4 | 0.45 V at fast_cold |
+| lo_if_db (dB), stretch | 42.03 | not converged | 40.69 | 41.91 | 43.61 | | ≥ 40 over 8 samples | |
+| floor_margin_db (dB) | 39.2 | not converged | 34.7 | 35.7 | 42.7 | | ≥ 20 | 14.7 dB at fast_cold |
 
-Every binding row that the two benches measure is met on the schematic at every corner and sample. The stretch row lo_if_isolation is missed. Over the 8 samples it spreads from 35.9 dB to 47.7 dB, so mismatch sets most of it, and we did not separate its causes. Every row stays in `signoff/pending` until the layout is drawn and extracted.
+At slow_hot and in mismatch sample 7 the operating point with PD low does not converge with reltol 1e-6, in twotone and sparam alike, while it does with reltol 1e-4 in a direct ngspice run of the same deck. The levels that the sequence adds hang on followers and latch through Q1's base, and `signoff/micromixer.toml` already puts a 1 Tohm shunt on every node for them. These items stay in `signoff/pending`. S11 is -14.40 dB at worst over the four corners that converge (`signoff run signoff/micromixer.toml`).
 
 ### IIP3 at slow_cold
 
@@ -63,9 +66,44 @@ In direct ngspice runs at slow_cold, moving VLO or VCAS by the stack offsets cha
 | gain_fast_db after the 100 ns ramp (dB) | 9.193 | 8.585 | 9.539 | 9.512 | not measured | within 0.2 dB of settled |
 | gain_settled_db (dB) | 9.195 | 8.588 | 9.540 | 9.512 | | |
 
-The power-down figures come from the runs with RE 59 ohm, since RE does not move a block whose bias is off. The start-up row is met at four corners with RE 75 ohm. At slow_cold the 100 ns ramp stopped at its end, ngspice's step collapsing on Q1 (timestep too small at 100 ns), so that corner gave no figure. With RE 59 ohm and the same bias every corner had met it, slow_cold at 10.15 dB after the slow ramp and 10.11 dB after the fast one. The item stays in `signoff/pending` until the run converges.
+The table above is from the runs before the wake-up sequence. With it, `signoff run signoff/micromixer.toml` gave these.
+
+| figure | tt | slow_hot | fast_cold | fast_hot | slow_cold | limit |
+|---|---|---|---|---|---|---|
+| ipd_ua (uA) | 0.00113 | 0.00481 | 0.00129 | 0.0123 | 0.00098 | ≤ 1 |
+| gain_db after the 10 us ramp (dB) | 9.239 | 8.651 | not converged | 9.526 | not converged | ≥ 6 |
+| vce_max_v over both ramps (V) | 1.713 | 1.856 | | 1.717 | | ≤ 1.6 |
+| veb_reverse_max_v over both ramps (V) | 0.469 | 0.145 | | 0.150 | | ≤ 1.0 |
+| hv_mos_max_v over both ramps (V) | 3.314 | 3.013 | | 3.312 | | ≤ 3.3 |
+
+The startup runs at fast_cold and slow_cold stop with ngspice's step collapsing during the ramps. While VCC ramps, an npn13G2 reaches 1.71 V to 1.86 V VCE at more than 10 uA a unit, so the start-up scan misses the VCE row that the wake-up from PD meets at tt and slow_cold.
 
 The block sleeps at 12.5 nA at worst, since with PD high the copies' gate sits at VCC and the thick-oxide switches hold every bias node at ground. A DC operating point at tt with PD high and no LO gives 0.2018 nA against the bench's 0.1989 nA.
+
+## Wake-up and power-down entry
+
+`blocks/micromixer/README.md` gives the sequence, state by state. Every step starts on a level: SENSE releases the holds once the reference is up, the VLO stack's own current releases the loop, Q1's base then keeps it released, and on entry HARD closes the hard switches once node A, VLO and VCAS have fallen under an NMOS threshold.
+
+`benches/micromixer/wakeup.sp` starts from the DC power-down point with the LO and one RF tone at -25 dBm running, drops PD at 5 ns with 100 ps edges, raises it again at 75 ns and runs to 170 ns. A second run in the same deck starts from the operating point with PD low and gives the settled gain. `benches/micromixer/wakeup.py` takes the gain in 1 ns windows from the PD fall, ends the wake-up time with the last window outside 1 dB of the settled gain, and fails when any of the last ten windows before PD rises is more than 0.2 dB off it. It then scans every device over the whole run with the device table that `pismo/measure/scan.py` reads from the schematic: VCE where an npn13G2's collector current, averaged over its LO period, passes 10 uA a unit, reverse VEB everywhere, and the largest VGS, VDS or VGD of each MOS class. The run must reach the end point, every npn13G2 base within 10 mV of its DC power-down value averaged over an LO period, and stay there. `benches/micromixer/wakeup_abort.sp` raises PD 15 ns after it fell, at tt and slow_cold, with the same scan. The startup bench now writes both ramps whole and prints the same scan.
+
+    signoff run signoff/micromixer.toml
+
+| figure | tt | slow_hot | fast_cold | fast_hot | slow_cold | limit |
+|---|---|---|---|---|---|---|
+| t_wake_ns (ns) | 28 | no end point | 24 | 24 | 40 | ≤ 50 |
+| vce_max_v (V) | 1.500 | | 2.144 | 1.610 | 1.315 | ≤ 1.6 |
+| veb_reverse_max_v (V) | 0.528 | | 0.669 | 0.255 | 0.692 | ≤ 1.0 |
+| hv_mos_max_v (V) | 3.462 | | 3.469 | 3.452 | 3.229 | ≤ 3.3 |
+| t_end_ns after PD rises (ns) | 57.6 | over 95 | 39.1 | 59.2 | 72.0 | the run's 95 ns |
+| abort: vce_max_v, veb_reverse_max_v, hv_mos_max_v (V) | 0.764, 0.486, 3.450 | | | | 0.837, 0.606, 3.159 | 1.6, 1.0, 3.3 |
+
+At slow_hot the run ends at 170 ns with a quad base still 33 mV from its power-down value, so the measurement fails there and gives no figure. The entry is slowest where VLO's sink is weakest.
+
+The wake-up is hardest where the loop starts. At fast_cold the precharge follower lifts node A to about 0.79 V, where Q2 already copies 4 uA to 8 uA a unit. While the boost brings VLO up, QC2 passes that current to the quad's EA side at 11 uA to 14 uA a unit, and the quad then sees 2.14 V VCE (17.5 ns). At fast_hot the loop starts with VLO 0.13 V under its running level, and the quad reaches 1.61 V as Q1's current rises. Both misses stay in `signoff/pending`. A lower precharge level (a wider reference diode or a narrower follower) and a sense mirror nearer one to one are the next steps, and neither is run yet.
+
+The hv_mos_voltage row misses by up to 0.17 V at the 3.3 V corners. The devices are thick-oxide switches and followers whose drain or gate sits on a node that the 100 ps PD edges or PG's swing couple a little over VCC or under ground while nothing holds it, such as LOOP_HOLD and the precharge follower's drain after PD rises. The slow corners, at 3.0 V, stay under 3.3 V. The block holds no sg13_lv device, so the wakeup bench prints no lv_mos_max_v and the lv_mos_voltage row stays unmeasured in `signoff/pending`.
+
+We kept no VLO wake level (`doc/studies/wake-level.md`).
 
 ## Second computations
 
@@ -101,8 +139,10 @@ The gain falls by 0.36 dB at tt and stays 2.2 dB over its row at every corner, s
 
 ## Not done
 
-- IIP3 at slow_cold misses by 0.07 dB, and the reference with a flatter temperature law is not drawn.
-- VLO has no wake level, node A no running precharge and the power-down entry no sequence. The wakeup and noise benches are not written, and the startup bench has no device-voltage scan. All are the wake-up issue's.
+- IIP3 at slow_cold keeps 0.35 dB, and the reference with a flatter temperature law is not drawn.
+- The operating point with PD low does not converge at slow_hot with reltol 1e-6, so twotone, sparam and the settled runs give nothing there.
+- npn_vce_wake misses at fast_cold (2.14 V) and fast_hot (1.61 V), hv_mos_voltage misses at every 3.3 V corner, and the start-up ramps put 1.71 V to 1.86 V on an npn13G2. The wakeup run at slow_hot does not reach its end point in 170 ns.
+- The noise bench is not written.
 - ipd_ua is not compared with a sum of every device's current in the power-down operating point, only with that operating point's total.
 - No layout, so no extracted figure.
 - The crossings outside CI were not run.
