@@ -21,6 +21,14 @@ CELLS = {
     "resistor_rppd": lambda: resistor(330, width=2, name="resistor_rppd"),
     "coupler_cmim": lambda: coupler(2e-12, bottom="PLUS", name="coupler_cmim"),
 
+    # OFF-GRID CASES
+    # Sizes that once drew the MOS mirror's ring or gate contacts off the 5 nm grid.
+    "mirror_mos_pmos7": lambda: mos_mirror(device="sg13_lv_pmos", input_fingers=16, output_fingers=[7, 8, 8, 6, 3, 3, 2],
+                                           width=0.745, length=2.01, name="mirror_mos_pmos7"),
+    "mirror_mos_narrow": lambda: mos_mirror(device="sg13_lv_nmos", width=0.745, length=1.0, name="mirror_mos_narrow"),
+    "mirror_mos_odd_length": lambda: mos_mirror(device="sg13_lv_nmos", input_fingers=2, output_fingers=[1], width=1.0,
+                                                length=1.005, name="mirror_mos_odd_length"),
+
     # MICROMIXER SIZES
     "device_q1": lambda: npn_device(6, degeneration=75, name="device_q1"),
     "device_qc2": lambda: npn_device(6, name="device_qc2"),

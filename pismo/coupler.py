@@ -10,8 +10,8 @@ from .cell import Cell, Pin
 from .draw import Drawing
 from .errors import ParameterError, whole_number
 from .pcell import kit_pcell, number_text
-from .resistor import GRID, box_corners, ring_box
-from .ring import bounds, draw_ring
+from .resistor import GRID, box_corners
+from .ring import bounds, draw_ring, ring_box
 
 LEAST_FARADS = 50e-15
 MOST_FARADS = 4e-12

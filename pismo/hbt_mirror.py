@@ -10,8 +10,8 @@ from .errors import ParameterError, whole_number
 from .npn import PITCH, SUBSTRATE, Array
 from .pattern import DUMMY, common_centroid
 from .resistor import (LEAST_OHMS, MOST_OHMS, RPPD_MA_PER_UM, body_lines, box_corners, draw_bodies, model_ohms,
-                       parallel_fit, ring_box, rppd_model)
-from .ring import bounds, draw_ring
+                       parallel_fit, rppd_model)
+from .ring import bounds, draw_ring, ring_box
 
 INPUT = "I"
 OUTPUT = "O"

@@ -10,7 +10,7 @@ from .cell import Cell, Pin
 from .draw import Drawing
 from .errors import ParameterError, whole_number
 from .pcell import kit_pcell, number_text
-from .ring import bounds, draw_ring
+from .ring import bounds, draw_ring, ring_box
 
 GATPOLY = (5, 0)
 THICK_OXIDE = (44, 0)
@@ -282,20 +282,24 @@ class Mirror:
         return x0 + self.side + self.length / 2
 
     def poly_pad(self, x, y, neck_from):
-        half = max(self.length, POLY_PAD) / 2
+        # A gate an odd number of 5 nm steps long has its centre off the grid, so the pad, the contacts and
+        # the via are centred on the grid point below it, and their reach is cut to the 5 nm step that fits.
+        centre = math.floor(x / GRID + 1e-6) * GRID
+        left = min(x - self.length / 2, centre - POLY_PAD / 2)
+        right = max(x + self.length / 2, centre + POLY_PAD / 2)
         self.drawing.box(GATPOLY, x - self.length / 2, neck_from, x + self.length / 2, y)
-        self.drawing.box(GATPOLY, x - half, y - POLY_PAD / 2, x + half, y + POLY_PAD / 2)
-        reach = (self.length - 2 * CONTACT_MARGIN) / 2
+        self.drawing.box(GATPOLY, left, y - POLY_PAD / 2, right, y + POLY_PAD / 2)
+
+        reach = math.floor(((self.length - 2 * CONTACT_MARGIN) / 2 - abs(x - centre)) / GRID + 1e-6) * GRID
         # A box of exactly one contact's reach can round to no contact at all, so the least box is 10 nm wider.
         least = 0.26
-        self.drawing.contacts(x - max(reach, least), y - POLY_PAD / 2, x + max(reach, least), y + POLY_PAD / 2)
-        return max(reach, 0.2)
+        self.drawing.contacts(centre - max(reach, least), y - POLY_PAD / 2, centre + max(reach, least), y + POLY_PAD / 2)
+        return centre, max(reach, 0.2)
 
     def gate_contact(self, level, x0):
-        x = self.gate_x(x0)
         y = self.gate_y[level]
         bottom = self.row_y[level] + self.offset - ENDCAP + POLY_OVERLAP
-        reach = self.poly_pad(x, y, bottom)
+        x, reach = self.poly_pad(self.gate_x(x0), y, bottom)
         self.drawing.box(kit.METAL1, x - reach, y - POLY_PAD / 2, x + reach, y + POLY_PAD / 2)
         self.drawing.via(0, x, y)
 
@@ -368,7 +372,7 @@ def mos_mirror(device="sg13_lv_nmos", input_fingers=1, output_fingers=1, width=1
     mirror = Mirror(drawing, device, width, length, pattern, cascode, outputs).draw()
 
     # GUARD RING
-    group = top.dbbox()
+    group = ring_box(top.dbbox())
     if device.thick:
         drawing.box(THICK_OXIDE, group.left, group.bottom, group.right, group.top)
     ring = draw_ring(drawing, "p" if device.kind == "n" else "n", group)

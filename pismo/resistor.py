@@ -1,4 +1,3 @@
-import math
 import re
 from dataclasses import dataclass
 
@@ -10,10 +9,9 @@ from .cell import Cell, Pin
 from .draw import Drawing
 from .errors import ParameterError, whole_number
 from .pcell import kit_pcell, number_text
-from .ring import bounds, draw_ring
+from .ring import bounds, draw_ring, ring_box
 
 GRID = 0.005
-RING_GRID = 0.01
 LEAST_OHMS = 20.0
 MOST_OHMS = 20e3
 SEGMENT_GAP = 1.0
@@ -92,8 +90,10 @@ def segment_length(model, value, width, segments, connection):
     if LEAST_LENGTH <= length <= MOST_LENGTH:
         return length
     blame = "segments" if segments > 1 else "width"
-    raise ParameterError(blame, f"{segments} {connection} segment(s) of {width:g} um for {value:g} ohm need bodies "
-                                f"{model.length(ohms, width):.3f} um long, outside {LEAST_LENGTH} to {MOST_LENGTH} um")
+    least = model_ohms(model, width, LEAST_LENGTH, segments, connection)
+    most = model_ohms(model, width, MOST_LENGTH, segments, connection)
+    raise ParameterError(blame, f"{segments} {connection} segment(s) of {width:g} um draw {least:.1f} ohm to "
+                                f"{most:.0f} ohm, got {value:g} ohm")
 
 
 def parallel_fit(model, value, width):
@@ -205,17 +205,6 @@ def head_boxes(layout, body, length):
     if len(heads) != 2 or metal.count() != 2:
         raise kit.KitError("kit: the rppd PCell did not draw one Metal1 contact head at each end")
     return heads
-
-
-def ring_box(box):
-    # The ring's contacts are centred on its sides, so its sides must be whole multiples of 10 nm to keep them on the 5 nm grid.
-    def down(value):
-        return math.floor(value / RING_GRID + 1e-6) * RING_GRID
-
-    def up(value):
-        return math.ceil(value / RING_GRID - 1e-6) * RING_GRID
-
-    return db.DBox(round(down(box.left), 3), round(down(box.bottom), 3), round(up(box.right), 3), round(up(box.top), 3))
 
 
 def box_corners(box):

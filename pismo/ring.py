@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 
 from . import kit
@@ -6,6 +8,7 @@ from .errors import ParameterError, length
 ACTIV_WIDTH = 0.6
 IMPLANT_OVERLAP = 0.1
 WELL_ENCLOSURE = 0.5
+RING_GRID = 0.01
 
 
 class Ring:
@@ -25,6 +28,17 @@ class Ring:
 
     def sides(self):
         return frame_boxes(self.inner, self.outer)
+
+
+def ring_box(box):
+    # The ring's contacts are centred on its sides, so its sides must be whole multiples of 10 nm to keep them on the 5 nm grid.
+    def down(value):
+        return math.floor(value / RING_GRID + 1e-6) * RING_GRID
+
+    def up(value):
+        return math.ceil(value / RING_GRID - 1e-6) * RING_GRID
+
+    return db.DBox(round(down(box.left), 3), round(down(box.bottom), 3), round(up(box.right), 3), round(up(box.top), 3))
 
 
 def frame_boxes(inside, outside):

@@ -209,6 +209,34 @@ def test_ring_is_closed_and_recorded(device, kind):
     assert group.contains(fingers_box(cell).p1) and group.contains(fingers_box(cell).p2)
 
 
+# GRID
+
+def off_grid_shapes(cell):
+    step = round(0.005 / cell.layout.dbu)
+    found = []
+    for layer in cell.layout.layer_indexes():
+        for shape in cell.top.shapes(layer).each():
+            polygon = shape.polygon if shape.is_box() or shape.is_polygon() or shape.is_path() else None
+            if polygon is None:
+                continue
+            for point in polygon.each_point_hull():
+                if point.x % step or point.y % step:
+                    found.append((cell.layout.get_info(layer).to_s(), point.x, point.y))
+    return found
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(device="sg13_lv_pmos", input_fingers=16, output_fingers=[7, 8, 8, 6, 3, 3, 2], width=0.745, length=2.01),
+    dict(device="sg13_lv_nmos", input_fingers=1, output_fingers=1, width=0.745, length=1.0),
+    dict(device="sg13_lv_nmos", input_fingers=2, output_fingers=[1], width=1.0, length=1.005),
+    dict(device="sg13_lv_nmos", input_fingers=1, output_fingers=2, width=0.3, length=0.135),
+    dict(device="sg13_hv_pmos", input_fingers=3, output_fingers=1, width=0.305, length=0.405),
+    dict(device="sg13_hv_nmos", input_fingers=1, output_fingers=1, width=2.005, length=1.005, cascode=True),
+])
+def test_every_drawn_point_lies_on_the_grid(arguments):
+    assert off_grid_shapes(mos_mirror(**arguments)) == []
+
+
 @pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos"])
 def test_thick_oxide_covers_every_finger(device):
     cell = mos_mirror(device=device, input_fingers=2, output_fingers=3, cascode=True)

@@ -30,6 +30,7 @@ def refused(parameter, **arguments):
     with pytest.raises(ParameterError) as error:
         resistor(**arguments)
     assert error.value.parameter == parameter
+    return error.value
 
 
 # MODEL
@@ -138,6 +139,19 @@ def test_parallel_segments_too_long_name_segments():
 
 def test_one_body_too_short_names_width():
     refused("width", value=20, width=2)
+
+
+@pytest.mark.parametrize("width, least", [(2, 99.6), (1, 198.5)])
+def test_a_value_under_the_least_names_the_least(width, least):
+    # A 0.5 um body of 260 ohm a square with 35 ohm at each end, 12 nm wider than drawn.
+    assert least == pytest.approx(260 * 0.5 / (width + 0.012) + 2 * 35 / width, abs=0.05)
+    error = refused("width", value=89, width=width)
+    assert f"draw {least:.1f} ohm to" in str(error) and "got 89 ohm" in str(error)
+
+
+def test_a_value_over_the_most_names_the_most():
+    error = refused("segments", value=20000, width=2, segments=7, connection="parallel")
+    assert "draw 14.2 ohm to 18466 ohm, got 20000 ohm" in str(error)
 
 
 @pytest.mark.parametrize("connection", ["star", "Series", "", None])

@@ -92,6 +92,14 @@ The micromixer's schematic places cells of its own sizes, which the catalogue ho
 | `resistor_sense` | `resistor(18400, width=0.5)` | one rppd, w 0.5 um, l 35.96 um | p | [resistor_sense](cells/resistor_sense.png) |
 | `mirror_bias` | `mos_mirror(device="sg13_hv_pmos", input_fingers=1, output_fingers=[1, 1, 16, 2, 2], width=10.0, length=1.0)` | 1 + 22 fingers of 10 um by 1 um in one row, a dummy at each end | n | [mirror_bias](cells/mirror_bias.png) |
 
+Three more cells hold sizes that once drew the MOS mirror off the kit's 5 nm grid, so that the kit's deck judges them on every run. The ring's box is rounded out to 10 nm, as in the other generators, and a gate an odd number of 5 nm steps long has its pad, contacts and Via1 centred on the grid point 2.5 nm to the left of its centre.
+
+| cell | generator | what it holds | ring | pictures |
+|---|---|---|---|---|
+| `mirror_mos_pmos7` | `mos_mirror(device="sg13_lv_pmos", input_fingers=16, output_fingers=[7, 8, 8, 6, 3, 3, 2], width=0.745, length=2.01)` | a ring box an odd number of 5 nm steps high | n | [mirror_mos_pmos7](cells/mirror_mos_pmos7.png) |
+| `mirror_mos_narrow` | `mos_mirror(device="sg13_lv_nmos", width=0.745, length=1.0)` | the same on a 1:1 NMOS | p | [mirror_mos_narrow](cells/mirror_mos_narrow.png) |
+| `mirror_mos_odd_length` | `mos_mirror(device="sg13_lv_nmos", input_fingers=2, output_fingers=[1], width=1.0, length=1.005)` | a gate 201 steps of 5 nm long | p | [mirror_mos_odd_length](cells/mirror_mos_odd_length.png) |
+
 The sample sizes are those of the micromixer: the loop's six-unit devices, the bias mirror's 100 uA, the 330 ohm load and the 2 pF RF coupler with its bottom plate on the pin side. The HBT mirror has six units a side because two units a side missed the 2 % row at fast_hot (2.61 % on the schematic), mostly from self-heating. The MOS mirror runs at 0.27 V overdrive, since at 0.2 V its ratio error reached the 5 % row at fast_cold.
 
 | cell | port | net |
@@ -130,7 +138,7 @@ The decks in `benches/primitives` print the figures of the locked rows on the ex
 | mos_mirror_ratio | mirror | mirror_mos | 100 uA in, OUT at 0.6 V | 3.75 % | fast_cold | 5 % |
 | rppd_value | resistor | resistor_rppd | DC, against 330 ohm | 0.084 % | tt | 1 % |
 | cmim_value | coupler | coupler_cmim | AC, against 2 pF | 0.150 % | tt | 2 % |
-| pair_offset (stretch) | pair | pair_npn | 0.5 mA a side, 30 mismatch samples, 3 sigma | -11.96 mV and +8.73 mV | tt | 10 mV |
+| pair_offset (stretch) | pair | pair_npn | 0.5 mA a side, 30 mismatch samples, 3 sigma | -11.96 mV and +8.73 mV | tt | -10 mV to 10 mV |
 
 Each figure is compared once with a hand calculation in the tests.
 
@@ -140,7 +148,7 @@ Each figure is compared once with a hand calculation in the tests.
 - The MIM value against 1.5 fF/um2 x 36.46^2 + 0.04 fF/um x 4 x 36.46 = 1999.8 fF, plus 3.2 fF of extracted wiring between the plates.
 - The pair offset of an uneven test pair (2 units against 1) against the VBE of one unit at 0.25 mA and 0.5 mA.
 
-The pair misses its stretch row on its negative side. signoff reads the signed offset as not measured, and judges only the upper bound when the figure is listed as printed, so the row stays in `signoff/pending` with its bounds.
+The pair misses its stretch row on its negative side by 1.96 mV. The locked row bounds the signed offset on both sides, and signoff prints it as a stretch miss, which gates nothing. We have not yet tried a layout that brings the lower bound inside -10 mV.
 
 ## Own layout measurements
 
@@ -181,7 +189,11 @@ From `signoff run signoff/primitives.toml` as run by `make check`, with DRC, LVS
 | device_stack | 620.9 | 26.4 |
 | resistor_lo_offset | 50.3 | 2.9 |
 | resistor_sense | 136.0 | 6.2 |
-| mirror_bias | 1192.0 | 137.8 |
+| mirror_bias | 1596.2 | 197.4 |
+| mirror_mos_pmos7 | 2290.8 | 329.9 |
+| mirror_mos_narrow | 85.5 | 7.0 |
+| mirror_mos_odd_length | 103.9 | 8.9 |
+| mirror_sense | 1658.8 | 98.8 |
 
 ## Not done yet
 
