@@ -268,7 +268,7 @@ def test_missing_floorplan_fails(tmp_path):
     layout, top, _, _ = ringed()
     floorplan, gds = save(tmp_path, layout, top, [entry()])
     floorplan.unlink()
-    with pytest.raises(GuardError, match="cannot read the floorplan"):
+    with pytest.raises(GuardError, match="cannot be read"):
         check(floorplan, gds)
     assert main([str(floorplan), str(gds)]) == 2
 
@@ -402,4 +402,22 @@ def test_rules_run_without_a_floorplan_is_undecided(tmp_path):
     cell.write_gds(tmp_path / "gds" / "pair_npn.gds")
     out = io.StringIO()
     assert run([str(tmp_path / "gds" / "pair_npn.gds")], measurements=[measure], out=out) == 2
-    assert "cannot read the floorplan" in out.getvalue()
+    assert "cannot be read" in out.getvalue()
+
+
+def test_rules_run_reports_a_floorplan_not_in_utf_8_and_goes_on(tmp_path):
+    layout, top, _, _ = ringed()
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "floorplan").mkdir()
+    layouts = [tmp_path / "gds" / "latin.gds", tmp_path / "gds" / "plain.gds"]
+    for path in layouts:
+        layout.write(str(path))
+    latin = tmp_path / "floorplan" / "latin.json"
+    latin.write_bytes(b'{"cell": "ringed", "guarded": [], "note": "1 \xb5m grid"}\n')
+    (tmp_path / "floorplan" / "plain.json").write_text(json.dumps({"cell": "ringed", "guarded": [entry()]}))
+
+    done = subprocess.run([sys.executable, "-m", "pismo.rules", *map(str, layouts)], capture_output=True, text=True)
+    assert done.returncode == 2, done.stdout + done.stderr
+    assert "Traceback" not in done.stderr
+    assert f"{layouts[0]} ERROR {latin}: not UTF-8 text" in done.stdout
+    assert f"{layouts[1]} guard pass margin -, group devices kind p, closed ring" in done.stdout

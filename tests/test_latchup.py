@@ -1,3 +1,4 @@
+import io
 import math
 
 import klayout.db as db
@@ -7,6 +8,7 @@ from pismo import kit, npn
 from pismo.draw import Drawing
 from pismo.ring import draw_ring
 from pismo.rules import Gds, RuleError, latchup
+from pismo.rules.__main__ import UNDECIDED, run
 
 GATPOLY = (5, 0)
 LIMIT = kit.RULES["LU.b"]
@@ -181,6 +183,19 @@ def test_every_built_cell_passes(built):
 
 
 # BAD INPUT
+
+def test_farthest_point_that_does_not_settle_is_undecided(tmp_path, monkeypatch):
+    # The strip's farthest points lie along its midline, which two levels of boxes cannot bound to 0.01 um.
+    monkeypatch.setattr(latchup, "MOST_LEVELS", 2)
+    path = write(tmp_path / "strip.gds", tie((0, 0, 1, 5), (30, 0, 31, 5)) + n_active((2, 0, 29, 5)))
+    with pytest.raises(RuleError, match="did not settle to 0.01 um in 2 levels"):
+        measured(path)
+
+    out = io.StringIO()
+    assert run([str(path)], measurements=[latchup.measure], out=out) == UNDECIDED
+    assert out.getvalue().splitlines() == [f"{path} ERROR LU.b: the farthest N+ point did not settle "
+                                           f"to 0.01 um in 2 levels"]
+
 
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(RuleError, match="no such GDS"):

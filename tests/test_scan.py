@@ -57,6 +57,13 @@ def test_block_groups_and_units():
     assert table.mos_of("lv") == []
 
 
+def test_a_netlist_that_is_not_utf_8_names_the_file(tmp_path):
+    path = tmp_path / "latin.spice"
+    path.write_bytes(BLOCK.read_bytes().replace(b"*", b"\xe9*", 1))
+    with pytest.raises(MeasureError, match=f"{path}: not UTF-8 text"):
+        scan.read_devices(path)
+
+
 def test_block_emitter_on_ground_has_no_vector():
     table = scan.read_devices(BLOCK)
     ptat = next(group for group in table.npn if group.instance == "xdut.xbias.xptat_a.xq_1")

@@ -164,6 +164,21 @@ def test_a_block_that_never_starts_fails(run):
         figures(found)
 
 
+@pytest.mark.parametrize("run", RUNS)
+@pytest.mark.parametrize("volts, passes", [(5.1e-3, True), (4.9e-3, False)])
+def test_a_run_just_under_5_mv_fails(run, volts, passes):
+    # Every run carries 5.1 mV, so that the gains agree, and the tested run the tested level.
+    found = {name: table(if_volts=5.1e-3, stop=values["time"][-1]) for name, values in tables().items()}
+    found[run] = table(if_volts=volts, stop=found[run]["time"][-1])
+    if passes:
+        found = figures(found)
+        for name in ("gain_db", "gain_fast_db", "gain_settled_db"):
+            assert found[name] == pytest.approx(20 * math.log10(5.1e-3 / RF_VOLTS), abs=0.01)
+    else:
+        with pytest.raises(MeasureError, match=f"the {run} run's IF amplitude is 4.900 mV, under the 5 mV"):
+            figures(found)
+
+
 def test_no_run_starting_fails_although_the_gains_agree():
     found = {run: table(if_volts=1e-4) for run in RUNS}
     with pytest.raises(MeasureError, match="under the 5 mV of a block that started"):

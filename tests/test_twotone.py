@@ -99,10 +99,12 @@ BAND = (25e9, 35e9)
 FLOOR = 1e-7
 
 
-def floored(margin_db):
+def floored(low_db, high_db=None):
     # Every bin of 25 to 35 GHz is empty of products up to order 9, so each gets a tone of FLOOR and the RMS is FLOOR.
-    product = FLOOR * 10 ** (margin_db / 20)
-    parts = [(0.1, FA, 0), (0.1, FB, 0), (product, 2 * FA - FB, 0), (product, 2 * FB - FA, 0)]
+    high_db = low_db if high_db is None else high_db
+    low = FLOOR * 10 ** (low_db / 20)
+    high = FLOOR * 10 ** (high_db / 20)
+    parts = [(0.1, FA, 0), (0.1, FB, 0), (low, 2 * FA - FB, 0), (high, 2 * FB - FA, 0)]
     parts += [(FLOOR, index * 1e8, 0.37 * index) for index in range(250, 351)]
     return tones(*parts)
 
@@ -118,6 +120,18 @@ def test_a_product_19_db_above_the_floor_fails():
 
 def test_a_product_21_db_above_the_floor_passes():
     result = intercept(floored(21), STEP, (FA, FB), -30.0, band=BAND)
+    assert result.floor_margin_db == pytest.approx(21, abs=1e-4)
+
+
+@pytest.mark.parametrize("low_db, high_db", [(19, 30), (30, 19)])
+def test_the_weaker_product_19_db_above_the_floor_fails(low_db, high_db):
+    with pytest.raises(MeasureError, match="19.00 dB above the floor"):
+        intercept(floored(low_db, high_db), STEP, (FA, FB), -30.0, band=BAND)
+
+
+@pytest.mark.parametrize("low_db, high_db", [(21, 30), (30, 21)])
+def test_the_weaker_product_sets_the_floor_margin(low_db, high_db):
+    result = intercept(floored(low_db, high_db), STEP, (FA, FB), -30.0, band=BAND)
     assert result.floor_margin_db == pytest.approx(21, abs=1e-4)
 
 
@@ -140,6 +154,21 @@ def test_a_window_one_step_short_of_whole_periods_fails():
         intercept(samples, step, (FA, FB), -30.0)
 
 
+@pytest.mark.parametrize("sense", [1, -1])
+@pytest.mark.parametrize("offset, passes", [(0.9e-6, True), (1.1e-6, False)])
+def test_a_tone_just_off_a_whole_number_of_periods(sense, offset, passes):
+    # FA makes 200 periods in the window, so a shift of offset / 200 of FA moves it offset periods off its bin.
+    periods = FA * COUNT * STEP
+    assert periods == pytest.approx(200)
+    frequency = FA * (1 + sense * offset / periods)
+    samples = tones((0.3, FA, 0))
+    if passes:
+        assert amplitude(samples, STEP, frequency) == pytest.approx(0.3)
+    else:
+        with pytest.raises(MeasureError, match=f"makes {200 + sense * offset:.6f} periods .* not a whole number"):
+            amplitude(samples, STEP, frequency)
+
+
 def test_a_file_ending_one_step_early_fails():
     times = START + numpy.arange(COUNT) * STEP
     with pytest.raises(MeasureError, match="short of the window's stop"):
@@ -156,6 +185,22 @@ def test_an_uneven_time_step_fails():
     table = read_waveform(CASES / "twotone_uneven.txt")
     with pytest.raises(MeasureError, match="not uniform: 2.6e-13 s at t = 5e-13 s"):
         window(table["time"], signal(table, "v(out)"), 0, 1e-12)
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+@pytest.mark.parametrize("shift, passes", [(0.9e-6, True), (1.1e-6, False)])
+def test_a_step_just_past_the_uniform_tolerance_fails(sense, shift, passes):
+    # Moving one sample lengthens one step and shortens the next by as much, so the mean step stays STEP.
+    times = START + numpy.arange(COUNT + 1) * STEP
+    times[COUNT // 2] += sense * shift * STEP
+    values = tones((0.1, FA, 0), count=COUNT + 1)
+    if passes:
+        samples, step = window(times, values, START, STOP)
+        assert len(samples) == COUNT
+        assert step == pytest.approx(STEP)
+    else:
+        with pytest.raises(MeasureError, match="the time step is not uniform"):
+            window(times, values, START, STOP)
 
 
 # WAVEFORM FILE
@@ -216,3 +261,14 @@ def test_the_command_fails_on_a_garbled_file():
     assert result.stdout == ""
     assert result.stderr.startswith("twotone: ")
     assert "'overflow' is not a number" in result.stderr
+
+
+def test_the_command_fails_on_a_file_that_is_not_utf_8(tmp_path):
+    path = tmp_path / "latin.txt"
+    path.write_bytes(b" time v(out)\n 0 1\n 1e-12 \xb52\n")
+    result = command(path, "--plus", "v(out)")
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("twotone: ")
+    assert f"{path}: not UTF-8 text" in result.stderr
+    assert "Traceback" not in result.stderr

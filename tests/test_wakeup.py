@@ -116,6 +116,32 @@ def test_a_settled_run_spanning_more_than_0_2_db_fails(span_db, passes):
             wakeup.settled_gain(run)
 
 
+@pytest.mark.parametrize("sense", [1, -1])
+@pytest.mark.parametrize("moved", [0, 9])
+@pytest.mark.parametrize("span_db, passes", [(0.19, True), (0.21, False)])
+def test_any_settled_window_spanning_more_than_0_2_db_fails(sense, moved, span_db, passes):
+    # The first or the last of the ten windows moves up or down.
+    stop = 20 * NS
+    begin = stop - (10 - moved) * NS
+    level = decibels(sense * span_db)
+    run = settled_run(lambda times: numpy.where((times >= begin) & (times < begin + NS), level, 1.0), stop)
+    if passes:
+        assert wakeup.settled_gain(run) == pytest.approx(SETTLED_DB + sense * span_db / 10, abs=0.005)
+    else:
+        with pytest.raises(MeasureError, match=r"span 0\.2\d* dB, more than 0.2 dB"):
+            wakeup.settled_gain(run)
+
+
+@pytest.mark.parametrize("volts, passes", [(5.1e-3, True), (4.9e-3, False)])
+def test_a_settled_run_just_under_5_mv_fails(volts, passes):
+    run = settled_run(lambda times: numpy.full(len(times), volts / IF_VOLTS))
+    if passes:
+        assert wakeup.settled_gain(run) == pytest.approx(20 * math.log10(volts / RF_VOLTS), abs=0.005)
+    else:
+        with pytest.raises(MeasureError, match="falls to 4.900 mV, under the 5 mV of a block that started"):
+            wakeup.settled_gain(run)
+
+
 def test_a_settled_run_that_never_started_fails():
     with pytest.raises(MeasureError, match="under the 5 mV of a block that started"):
         wakeup.settled_gain(settled_run(lambda times: 1e-3 * numpy.ones(len(times))))
@@ -124,6 +150,19 @@ def test_a_settled_run_that_never_started_fails():
 def test_a_settled_run_short_of_ten_windows_fails():
     with pytest.raises(MeasureError, match="short of its last 10 windows"):
         wakeup.settled_gain(settled_run(stop=9.5 * NS))
+
+
+@pytest.mark.parametrize("gap, passes", [(3.9e-12, True), (4.1e-12, False)])
+def test_a_step_just_past_4_ps_fails(gap, passes):
+    # Steps of 2 ps, except one at 15 ns, inside the last ten windows.
+    before = 2e-12 * numpy.arange(7501)
+    after = before[-1] + gap + 2e-12 * numpy.arange(2501)
+    run = tones(numpy.concatenate([before, after]), numpy.ones(len(before) + len(after)))
+    if passes:
+        assert wakeup.settled_gain(run) == pytest.approx(SETTLED_DB, abs=0.005)
+    else:
+        with pytest.raises(MeasureError, match="steps 4.100 ps at t = 1.5e-08 s, over the 4 ps"):
+            wakeup.settled_gain(run)
 
 
 # WAKE TIME
@@ -197,6 +236,34 @@ def test_a_last_window_just_past_0_2_db_fails(sense):
     wakeup.check_settled_end(gains_of(table, rise), settled())
 
 
+def test_the_wake_time_ends_after_the_last_window_outside():
+    # Out for two windows, back inside for two, out again in the fifth and then settled.
+    gains = [4.0, 4.0, 10.0, 10.0, 8.9] + [10.0] * 10
+    assert wakeup.wake_time(gains, 10.0) == pytest.approx(5 * NS)
+
+
+@pytest.mark.parametrize("count, passes", [(11, True), (10, False)])
+def test_the_end_rule_needs_11_windows(count, passes):
+    gains = [4.0] + [10.0] * (count - 1)
+    if passes:
+        wakeup.check_settled_end(gains, 10.0)
+    else:
+        with pytest.raises(MeasureError, match="10 whole windows .* at least 11 are needed"):
+            wakeup.check_settled_end(gains, 10.0)
+
+
+@pytest.mark.parametrize("earlier, later, words", [
+    (10.21, 10.1, r"reads 10.2100 dB, \+0.2100 dB"),
+    (10.1, 10.21, r"reads 10.2100 dB, \+0.2100 dB"),
+    (9.79, 10.1, "reads 9.7900 dB, -0.2100 dB"),
+    (10.1, 9.79, "reads 9.7900 dB, -0.2100 dB"),
+])
+def test_the_worst_of_the_last_ten_windows_is_judged(earlier, later, words):
+    gains = [4.0] + [10.0] * 8 + [earlier] + [10.0] * 2 + [later]
+    with pytest.raises(MeasureError, match=words + " from the settled 10.0000 dB, more than 0.2 dB"):
+        wakeup.check_settled_end(gains, 10.0)
+
+
 # PD EDGES
 
 def test_pd_edges_are_the_half_crossings():
@@ -230,6 +297,21 @@ def test_the_end_point_is_reached_through_the_lo_swing():
 def test_a_base_that_stays_12_mv_off_fails():
     table, rise = wake_run(lambda since: numpy.ones(len(since)), awake=20 * NS, base_offset=0.012)
     with pytest.raises(MeasureError, match=r"v\(xdut.base.\) averages 12.0.. mV .* 10 mV end point"):
+        wakeup.end_point(table, DEVICES, rise)
+
+
+@pytest.mark.parametrize("offsets, named", [
+    ((0.012, 0.0), "basea"),
+    ((0.0, 0.012), "baseb"),
+    ((0.012, 0.015), "baseb"),
+    ((0.015, 0.012), "basea"),
+])
+def test_either_base_off_the_end_point_fails(offsets, named):
+    table, rise = wake_run(lambda since: numpy.ones(len(since)), awake=20 * NS)
+    after = table["time"] >= rise
+    table["v(xdut.basea)"] = table["v(xdut.basea)"] + offsets[0] * after
+    table["v(xdut.baseb)"] = table["v(xdut.baseb)"] + offsets[1] * after
+    with pytest.raises(MeasureError, match=rf"v\(xdut.{named}\) averages {1000 * max(offsets):.0f}.0.. mV"):
         wakeup.end_point(table, DEVICES, rise)
 
 

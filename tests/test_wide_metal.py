@@ -117,6 +117,19 @@ def test_worst_of_two_neighbours_in_either_order(tmp_path, spacing, layer, name,
     assert (result.place[1] > width) == closer_above
 
 
+@pytest.mark.parametrize("closer, farther", [("Metal2", "Metal5"), ("Metal5", "Metal2"), ("Metal3", "Metal4"),
+                                             ("Metal4", "Metal3")])
+def test_worst_of_the_layers_in_either_order(tmp_path, closer, farther):
+    (spacing,) = [spacing for spacing in wide_metal.SPACINGS if spacing.rule == "Mn.e"]
+    layers = {name: layer for layer, name in spacing.layers}
+    extra = [(layers[farther], box) for box in pair(spacing, spacing.space + 0.05)]
+    path = write(tmp_path / "layers.gds", layers[closer], pair(spacing, spacing.space + 0.02), extra=extra)
+    result = result_for(path, "Mn.e")
+    assert result.passed
+    assert result.margin == pytest.approx(0.02, abs=1e-6)
+    assert f"on {closer} " in result.note
+
+
 # HAND CALCULATION
 
 def test_space_matches_hand_calculation(tmp_path):

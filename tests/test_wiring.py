@@ -48,6 +48,7 @@ def test_imbalance_of_a_missing_net_fails():
     (".subckt s A\nRfloat0 n A 1e15\n.ends s\n", "floating-net tie"),
     (".subckt s A\nRfloat0 n 0 big\n.ends s\n", "not a resistance"),
     (".subckt s A\nRsubstrate untied 0 1.5\n.ends s\n", "substrate tie"),
+    (".subckt s A\nRsubstrate untied 0 1.01\n.ends s\n", "substrate tie"),
     (".subckt s A\nRsubstrate untied A 1m\n.ends s\n", "substrate tie"),
     (".subckt s A\nC1 A B 1f\n", "no .ends"),
     ("C1 A B 1f\n", "outside the subcircuit"),
@@ -59,6 +60,17 @@ def test_garbled_netlists_fail(tmp_path, text, words):
     path.write_text(text)
     with pytest.raises(NetlistError, match=words):
         read(path)
+
+
+def test_netlist_not_in_utf_8_fails(tmp_path):
+    path = tmp_path / "latin.spice"
+    path.write_bytes(b".subckt s A\n* \xb5m wide\nC1 A B 1f\n.ends s\n")
+    result = subprocess.run([sys.executable, "-m", "pismo.measure.wiring", str(path)], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("wiring: ")
+    assert f"{path}: not UTF-8 text" in result.stderr
+    assert "Traceback" not in result.stderr
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -203,4 +215,11 @@ def test_substrate_tie_carries_no_wiring(tmp_path):
     # Magic's tie of an untied substrate: 1 milliohm to ground, read past like the floating-net tie.
     path = tmp_path / "tie.spice"
     path.write_text(".subckt s A\nCw0 A untied 2f\nRsubstrate untied 0 1m\n.ends s\n")
+    assert totals(read(path)) == pytest.approx({"A": 2e-15, "untied": 2e-15})
+
+
+@pytest.mark.parametrize("ohms", ["1", "1.0", "1000m"])
+def test_substrate_tie_of_1_ohm_is_read(tmp_path, ohms):
+    path = tmp_path / "tie.spice"
+    path.write_text(f".subckt s A\nCw0 A untied 2f\nRsubstrate untied 0 {ohms}\n.ends s\n")
     assert totals(read(path)) == pytest.approx({"A": 2e-15, "untied": 2e-15})

@@ -241,7 +241,7 @@ def read_devices(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no netlist")
-    return device_table(path.read_text(), str(path))
+    return device_table(twotone.read_text(path), str(path))
 
 
 def vectors(devices):

@@ -42,16 +42,28 @@ def number(text, where):
     return result
 
 
+def read_text(path):
+    # The bench scripts load this module by its path, outside the package, so it keeps its own reader
+    # rather than the one in pismo/errors.py.
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except UnicodeDecodeError as reason:
+        raise MeasureError(f"{path}: not UTF-8 text ({reason.reason} at byte {reason.start})") from None
+    except OSError as reason:
+        raise MeasureError(f"{path}: cannot be read ({reason.strerror})") from None
+
+
 def read_waveform(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no waveform file")
+    text = read_text(path)
     names = None
     rows = []
     lines = []
 
     # header and sample rows
-    for line_number, line in enumerate(path.read_text().splitlines(), 1):
+    for line_number, line in enumerate(text.splitlines(), 1):
         where = f"{path} line {line_number}"
         fields = line.split()
         if not fields:

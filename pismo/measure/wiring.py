@@ -6,6 +6,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..errors import read_text
+
 SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)(?:f)?$", re.IGNORECASE)
 
@@ -47,9 +49,10 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no extracted netlist")
+    text = read_text(path, NetlistError)
     found = None
     ended = False
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         where = f"{path}:{number}"
         words = line.split()
         if not words or words[0].startswith("*"):

@@ -9,6 +9,7 @@ import klayout.db as db
 
 from .. import kit
 from ..catalog import CELLS
+from ..errors import read_text
 from . import Gds, Result, RuleError
 
 KINDS = {"p": "p+ substrate ring", "n": "n-well ring"}
@@ -46,10 +47,7 @@ class GroupResult:
 
 def read_floorplan(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise GuardError(f"{path}: cannot read the floorplan ({error.strerror})") from None
+    text = read_text(path, GuardError)
     try:
         data = json.loads(text)
     except json.JSONDecodeError as error:
