@@ -58,7 +58,7 @@ First review
      - minor
      - The IIP3 study predicts the fault with its sign and its large-signal headroom at every corner, for the bias side and the signal side of the loop. A miss is recorded only from the simulated fault entry.
      - The fault prediction of the IIP3 study, then the fault entry translinear_half_area.
-     - open. The study predicts +23 % in Iq and +0.5 dB of gain for the bias side, -21 % in I1 and -0.2 dB for the signal side, and neither failing the gain row. The fault entry, which will plant the signal side, is not built.
+     - open. The study predicts +23 % in Iq and +0.5 dB of gain for the bias side, -21 % in I1 and -0.2 dB for the signal side, and neither failing the gain row. The fault entry translinear_half_area plants the signal side in ``signoff/micromixer.toml``. On the schematic it lowers the gain to 8.16 dB at slow_cold, over the 6 dB row, so conversion_gain does not catch it and the miss stays in ``signoff/pending`` (``doc/micromixer.md``).
    * - DR7
      - At fast_hot a PTAT current on bcs rppd is 1.45 times its tt value. With Iq of 1.5 mA and S/B of 1.5 the total passes 5.8 mA before the reference, against 6 mA.
      - serious
@@ -76,13 +76,13 @@ First review
      - serious
      - The coupler is at least 2 pF and Rin is centred in its window. W5 widens node A's budget to 75 fF before wiring, and the window is derived again for it.
      - The S11 window of the IIP3 study's operating point, then row s11 of the sparam bench.
-     - open. The sparam bench on the schematic reads -14.97 dB at worst (slow_hot) with RE 75 ohm. The study's RC model allows 96 fF on node A after extraction with the 2 pF coupler, against about 45 fF on the schematic. The layout is not drawn.
+     - open. The sparam bench on the schematic reads -14.40 dB at worst over tt, fast_cold, fast_hot and slow_cold with RE 75 ohm, and gives no figure at slow_hot, where the operating point does not converge. The study's RC model allows 96 fF on node A after extraction with the 2 pF coupler, against about 45 fF on the schematic. The layout is not drawn.
    * - DR10
      - signoff fails a figure that meets a lone max only by being negative, so S11 of -14 dB against max -10 fails.
      - serious
      - The sparam bench lists s11_db in as_printed.
      - ``as_printed = ["s11_db"]`` on the sparam bench in ``signoff/micromixer.toml``, and row s11.
-     - open. The sparam bench lists s11_db in as_printed, and signoff judges -14.97 dB as met on the schematic. The layout is not drawn.
+     - open. The sparam bench lists s11_db in as_printed, and signoff judges -14.40 dB as met on the schematic at the four corners that converge. The layout is not drawn.
    * - DR11
      - The loop puts Q1's base near 1.9 V. With one collector node shared with Q2 and held under 1.6 V for Q2, Q1's base-collector junction is forward by 0.3 V and its VCE is near 0.45 V. The plan's Headroom budget records 1.61 V on Q2 with one shared cascode bias.
      - serious
@@ -170,4 +170,4 @@ Review of the wake-up revision
      - minor
      - The follower is sized for a 2 ns precharge, node A is budgeted at 75 fF before wiring, and the RF core derives the Rin window again and keeps S11 at least 1 dB under its limit at every corner on the schematic.
      - Row s11 of the sparam bench on the schematic at every corner, with the switches and the follower on node A as kit devices held off.
-     - open. The schematic carries the hold switches and the 10 um follower as held-off kit devices. Node A then loads the port like about 45 fF behind the coupler, and the sparam bench keeps S11 at -14.97 dB or under at every corner, 4.97 dB under its limit. The layout is not drawn.
+     - open. The schematic carries the hold switches and the 10 um follower as held-off kit devices. Node A then loads the port like about 45 fF behind the coupler, and the sparam bench keeps S11 at -14.40 dB or under at the four corners that converge, 4.40 dB under its limit. slow_hot gives no figure, since its operating point does not converge. The layout is not drawn.

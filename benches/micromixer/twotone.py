@@ -57,8 +57,9 @@ def measure(table, input_dbm):
     result = twotone.intercept(intermediate, step, IF_TONES, input_dbm, generators=GENERATORS)
 
     # device voltages
-    # The deck writes the VCE of every device whether it conducts or not, so in steady state
-    # this maximum is stricter than the row, which counts a device only above 10 uA a unit.
+    # The deck writes the VCE of every npn13G2 group except the PTAT core's eight-unit device, for the
+    # reason its comment gives. Each column counts whether its device conducts or not, so in steady
+    # state this maximum is stricter than the row, which counts a device only above 10 uA a unit.
     highest = {name: float(numpy.max(take(name)[0])) for name in devices}
     device = max(devices, key=highest.get)
 

@@ -20,7 +20,7 @@ The configuration sets reltol to 1e-6 for every run.
 | wakeup | `benches/micromixer/wakeup.sp` | PD falls at 5 ns and rises at 75 ns with the LO and one tone running, wake-up time, device scan and end point by `benches/micromixer/wakeup.py` |
 | wakeup_abort | `benches/micromixer/wakeup_abort.sp` | PD rises 15 ns after it fell, at tt and slow_cold, device scan and end point |
 
-The post script takes the IF differential signal, the RF pin, the supply current and one VCE column for each npn13G2 group from the deck's waveform file. `vce_max_v` counts every device at every time of the window, conducting or not, which is stricter than the row's 10 uA rule. The IM3 products stand at least 20 dB above the floor of the empty bins or the script fails, with the generators at 19.0 GHz, 20.0 GHz and 20.1 GHz.
+The post script takes the IF differential signal, the RF pin, the supply current and one VCE column for each npn13G2 group but the PTAT core's eight-unit device from the deck's waveform file. That device sits near 2.1 V at 4 uA to 6 uA a unit, under the row's 10 uA rule, and the deck says so. `vce_max_v` counts every other device at every time of the window, conducting or not, which is stricter than the row's 10 uA rule. The IM3 products stand at least 20 dB above the floor of the empty bins or the script fails, with the generators at 19.0 GHz, 20.0 GHz and 20.1 GHz.
 
 ## Results
 
@@ -118,7 +118,7 @@ The first five rows come from the runs with the ideal bias stand-in at Iq 1.5 mA
 | vce_max at tt | 1.053 V | the study's DC run at tt and 3.3 V, largest VCE at LO balance 1.055 V (the quad) | 2 mV |
 | reference current | 23.66 uA, 30.65 uA and 41.02 uA at -40 C, 27 C and 125 C, with the first sized PTAT resistor of 1.86 kohm | VT ln 8 over the same rppd body simulated alone, 22.64 uA, 28.91 uA and 37.66 uA | 4.5 %, 6.0 % and 8.9 % over the law (`tests/test_bias.py` holds 10 %) |
 
-The port impedance gives node A's load too. Taking the coupler's -j3.98 ohm off the AC figure leaves 40.7 ohm in parallel with 45 fF, the bottom plate on the pin side counted as if it sat on node A. That is under the 75 fF of the plan, and `doc/studies/iip3/s11-window.md` keeps -11 dB for Rin from 35.75 ohm to 53.75 ohm even at 75 fF. So the schematic kept S11 at least 3.38 dB under its limit with the stand-in, and keeps it 4.97 dB under with the drawn bias and RE 75 ohm, more than the 1 dB that W5 asks.
+The port impedance gives node A's load too. Taking the coupler's -j3.98 ohm off the AC figure leaves 40.7 ohm in parallel with 45 fF, the bottom plate on the pin side counted as if it sat on node A. That is under the 75 fF of the plan, and `doc/studies/iip3/s11-window.md` keeps -11 dB for Rin from 35.75 ohm to 53.75 ohm even at 75 fF. So the schematic kept S11 at least 3.38 dB under its limit with the stand-in, and keeps it 4.40 dB under with the drawn bias and RE 75 ohm at the four corners that converge, more than the 1 dB that W5 asks. slow_hot gives no figure.
 
 ## Run time
 

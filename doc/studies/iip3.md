@@ -1,6 +1,6 @@
 # IIP3 of the RF stages and the micromixer's operating point
 
-We derived the third-order input intercept of the Gilbert RF stage and of the micromixer RF stage in closed form, checked both against ngspice with an ideal exponential device and with the kit's npn13G2, and chose the micromixer's operating point from them with a DC and AC run of the stack at every corner. The model is `pismo/theory/iip3.py`, the two-tone measurement is `pismo/measure/twotone.py`, and the decks and scripts are in `studies/iip3`.
+We derived the third-order input intercept of the Gilbert RF stage and of the micromixer RF stage in closed form, checked both against ngspice with an ideal exponential device, ran the same grid with the kit's npn13G2 and reported its deviation from the model without a bound, and chose the micromixer's operating point from them with a DC and AC run of the stack at every corner. The model is `pismo/theory/iip3.py`, the two-tone measurement is `pismo/measure/twotone.py`, and the decks and scripts are in `studies/iip3`.
 
 | command | makes |
 |---|---|
