@@ -1,8 +1,17 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+NAMES := $(basename $(notdir $(CONFIGS)))
+REPORTS := $(NAMES:%=build/signoff/%/report.json)
+
+# Python caches are left out, since the tests write them after a build and would renew every run.
+SOURCES := $(shell find pismo -name __pycache__ -prune -o -type f -print)
+INPUTS := $(SOURCES) $(shell find cells benches blocks signoff tests/faults -name __pycache__ -prune -o -type f -print)
 
 .PHONY: all build signoff test check rules wiring-agreement pictures wiring pending clean
+
+# A failed run leaves no report, so the next make runs it again.
+.DELETE_ON_ERROR:
 
 all: signoff
 
@@ -11,18 +20,23 @@ $(PYTHON): pyproject.toml
 	$(VENV)/bin/pip install --no-cache-dir --quiet --editable ".[test]"
 	touch $(PYTHON)
 
-build: $(PYTHON)
+build: build/built
+
+build/built: $(PYTHON) $(SOURCES)
 	$(PYTHON) -m pismo build --out build
+	touch $@
 
 # SIGN-OFF
-# Each configuration runs whole. OPEN exits 0, and its open rows are printed from signoff/pending.
+# Each configuration runs whole, once for each change of its inputs. OPEN exits 0, and its open rows are
+# printed from signoff/pending.
 
-signoff: build
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+signoff: $(REPORTS)
 	@$(MAKE) --no-print-directory pending
+
+build/signoff/%/report.json: signoff/%.toml build/built $(INPUTS)
+	@echo "== signoff run $<"
+	signoff run $<
+	@test -f $@ || { echo "make: signoff run $< wrote no $@" >&2; exit 1; }
 
 pending:
 	@echo "== signoff/pending"
@@ -31,23 +45,23 @@ pending:
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-check: test rules wiring-agreement
+check: test rules signoff wiring-agreement
 
 # OWN LAYOUT MEASUREMENTS
 # LU.b, wide-metal spacing and the guard rings on every built cell, beside the kit's deck.
-rules: build
+rules: build/built
 	$(PYTHON) -m pismo.rules build/gds/*.gds
 
 # WIRING AGREEMENT
 # Our sum of each netlist that the sign-off run has just extracted must equal that run's wiring figure.
-wiring-agreement: signoff
+wiring-agreement: build/signoff/primitives/report.json
 	$(PYTHON) -m pismo.measure.wiring --against build/signoff/primitives
 
-pictures: build
+pictures: build/built
 	$(PYTHON) -m pismo.picture --all build/gds doc/cells
 
 # The netlists exist only after the sign-off run, so the shell expands their names, not make.
-wiring: signoff
+wiring: build/signoff/primitives/report.json
 	$(PYTHON) -m pismo.measure.wiring build/signoff/primitives/netlists/*.spice > doc/cells/wiring.md.new
 	mv doc/cells/wiring.md.new doc/cells/wiring.md
 

@@ -11,7 +11,7 @@ make          # build every layout and netlist into build/ and sign off what exi
 make check    # everything CI runs: the tests, the build, every signoff run and the wiring agreement
 ```
 
-`make` creates a Python environment in `.venv/` with the packages of `pyproject.toml`.
+`make` creates a Python environment in `.venv/` with the packages of `pyproject.toml`. Each sign-off run is a file target on its report, `build/signoff/NAME/report.json`, which make renews only when a file under `pismo/`, `cells/`, `benches/`, `blocks/`, `signoff/` or `tests/faults/` is newer. So `make check` right after `make` runs the tests, our own layout measurements and the wiring agreement, and no sign-off run again, while a fresh clone, as in CI, runs each once. A run that fails leaves no report, so the next make runs it again.
 
 ## Tools the project needs
 
