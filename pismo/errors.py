@@ -1,6 +1,3 @@
-from pathlib import Path
-
-
 class ParameterError(ValueError):
     def __init__(self, parameter, message):
         super().__init__(f"{parameter}: {message}")
@@ -22,12 +19,3 @@ def length(parameter, value, least):
     if not round(value, 3) >= round(least, 3):
         raise ParameterError(parameter, f"must be at least {round(least, 3):g} um, got {value}")
     return float(value)
-
-
-def read_text(path, error):
-    try:
-        return Path(path).read_text(encoding="utf-8")
-    except UnicodeDecodeError as reason:
-        raise error(f"{path}: not UTF-8 text ({reason.reason} at byte {reason.start})") from None
-    except OSError as reason:
-        raise error(f"{path}: cannot be read ({reason.strerror})") from None

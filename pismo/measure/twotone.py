@@ -42,15 +42,15 @@ def number(text, where):
     return result
 
 
-def read_text(path):
-    # The bench scripts load this module by its path, outside the package, so it keeps its own reader
-    # rather than the one in pismo/errors.py.
+def read_text(path, error=MeasureError):
+    # The bench scripts load this module by its path, outside the package, so the one text reader of the
+    # measurements and rules lives here, free of imports from pismo.
     try:
         return Path(path).read_text(encoding="utf-8")
     except UnicodeDecodeError as reason:
-        raise MeasureError(f"{path}: not UTF-8 text ({reason.reason} at byte {reason.start})") from None
+        raise error(f"{path}: not UTF-8 text ({reason.reason} at byte {reason.start})") from None
     except OSError as reason:
-        raise MeasureError(f"{path}: cannot be read ({reason.strerror})") from None
+        raise error(f"{path}: cannot be read ({reason.strerror})") from None
 
 
 def read_waveform(path):

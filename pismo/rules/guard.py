@@ -9,7 +9,7 @@ import klayout.db as db
 
 from .. import kit
 from ..catalog import CELLS
-from ..errors import read_text
+from ..measure.twotone import read_text
 from . import Gds, Result, RuleError
 
 KINDS = {"p": "p+ substrate ring", "n": "n-well ring"}
