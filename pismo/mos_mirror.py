@@ -283,7 +283,7 @@ class Mirror:
 
     def poly_pad(self, x, y, neck_from):
         # A gate an odd number of 5 nm steps long has its centre off the grid, so the pad, the contacts and
-        # the via are centred on the grid point below it, and their reach is cut to the 5 nm step that fits.
+        # the via are centred on the grid point 2.5 nm to its left, and their reach is cut to the step that fits.
         centre = math.floor(x / GRID + 1e-6) * GRID
         left = min(x - self.length / 2, centre - POLY_PAD / 2)
         right = max(x + self.length / 2, centre + POLY_PAD / 2)
