@@ -3,26 +3,43 @@ import json
 import sys
 from pathlib import Path
 
-from .catalog import CELLS
+import klayout.db as db
+
+from .catalog import BLOCKS, CELLS
 
 
 def build(arguments):
-    names = arguments.cells or list(CELLS)
-    unknown = [name for name in names if name not in CELLS]
+    every = {**CELLS, **BLOCKS}
+    names = arguments.cells or list(every)
+    unknown = [name for name in names if name not in every]
     if unknown:
-        sys.exit(f"pismo: unknown cell {', '.join(unknown)}; the catalogue holds {', '.join(CELLS)}")
+        sys.exit(f"pismo: unknown cell {', '.join(unknown)}; the catalogue holds {', '.join(every)}")
     out = Path(arguments.out)
     for name in names:
-        cell = CELLS[name]()
+        cell = every[name]()
         cell.write_gds(out / "gds" / f"{name}.gds")
-        cell.write_spice(out / "spice" / f"{name}.spice")
+        # A block's subcircuit is written by hand beside its floorplan, so the build writes none.
+        if name in CELLS:
+            cell.write_spice(out / "spice" / f"{name}.spice")
         write_floorplan(cell, out / "floorplan" / f"{name}.json")
-        print(f"{name}: {len(cell.pins)} pins, {cell.subcircuit.count('npn13G2')} npn13G2")
+        print(f"{name}: {len(cell.pins)} pins, {count_npn(cell)} npn13G2")
+
+
+def count_npn(cell):
+    if cell.subcircuit:
+        return cell.subcircuit.count("npn13G2")
+    npn = cell.layout.cell("npn13G2")
+    if npn is None:
+        return 0
+    return sum(1 for _ in cell.top.begin_instances_rec_touching(db.Box.world()) if _.inst_cell().name == "npn13G2")
 
 
 def write_floorplan(cell, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     floorplan = {"cell": cell.name, "guarded": cell.properties.get("guarded", [])}
+    for key in ("nets", "route"):
+        if key in cell.properties:
+            floorplan[key] = cell.properties[key]
     path.write_text(json.dumps(floorplan, indent=2) + "\n")
 
 

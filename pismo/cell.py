@@ -35,6 +35,8 @@ class Cell:
         path.parent.mkdir(parents=True, exist_ok=True)
         options = db.SaveLayoutOptions()
         options.write_context_info = False
+        # Without timestamps two builds of one layout give the same bytes.
+        options.gds2_write_timestamps = False
         self.layout.write(str(path), options)
 
     def write_spice(self, path):
