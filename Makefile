@@ -6,9 +6,10 @@ REPORTS := $(NAMES:%=build/signoff/%/report.json)
 
 # Python caches are left out, since the tests write them after a build and would renew every run.
 SOURCES := $(shell find pismo -name __pycache__ -prune -o -type f -print)
+FLOORPLANS := $(wildcard blocks/*/floorplan.toml)
 INPUTS := $(SOURCES) $(shell find cells benches blocks signoff tests/faults -name __pycache__ -prune -o -type f -print)
 
-.PHONY: all build signoff test check rules wiring-agreement pictures wiring pending clean
+.PHONY: all build signoff test check rules wiring-agreement route-report routes pictures wiring pending clean
 
 # A failed run leaves no report, so the next make runs it again.
 .DELETE_ON_ERROR:
@@ -22,7 +23,7 @@ $(PYTHON): pyproject.toml
 
 build: build/built
 
-build/built: $(PYTHON) $(SOURCES)
+build/built: $(PYTHON) $(SOURCES) $(FLOORPLANS)
 	$(PYTHON) -m pismo build --out build
 	touch $@
 
@@ -45,7 +46,7 @@ pending:
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-check: test rules signoff wiring-agreement
+check: test rules signoff wiring-agreement route-report
 
 # OWN LAYOUT MEASUREMENTS
 # LU.b, wide-metal spacing and the guard rings on every built cell, beside the kit's deck.
@@ -56,6 +57,17 @@ rules: build/built
 # Our sum of each netlist that the sign-off run has just extracted must equal that run's wiring figure.
 wiring-agreement: build/signoff/primitives/report.json
 	$(PYTHON) -m pismo.measure.wiring --against build/signoff/primitives
+
+# ROUTE REPORT
+# Each routed net of the test block, with the pair's coupling from the netlist that the sign-off run extracted.
+route-report: build/signoff/primitives/report.json
+	@mkdir -p build/route
+	$(PYTHON) -m pismo.measure.routes build/floorplan/routed_pair_load.json \
+		build/signoff/primitives/netlists/routed_pair_load.spice > build/route/routed_pair_load.md
+	@cat build/route/routed_pair_load.md
+
+routes: route-report
+	cp build/route/routed_pair_load.md doc/routes/routed_pair_load.md
 
 pictures: build/built
 	$(PYTHON) -m pismo.picture --all build/gds doc/cells

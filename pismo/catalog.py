@@ -1,5 +1,6 @@
 from .coupler import coupler
 from .device import npn_device
+from .floorplan import block
 from .hbt_mirror import hbt_mirror
 from .mos_mirror import mos_mirror
 from .pair import pair
@@ -47,4 +48,11 @@ CELLS = {
 
     # MICROMIXER WAKE-UP
     "mirror_sense": lambda: hbt_mirror(3, 4, degeneration=1416, name="mirror_sense"),
+
+    # ROUTED TEST BLOCK
+    "resistor_load": lambda: resistor(8000, width=0.5, name="resistor_load"),
+}
+
+BLOCKS = {
+    "routed_pair_load": lambda: block("blocks/routed_pair_load/floorplan.toml"),
 }
