@@ -36,15 +36,16 @@ Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOF
 
 | path | holds |
 |---|---|
-| `pismo/` | the library: kit data, the cell type, the npn13G2 array, pair, quad, HBT and MOS mirror, rppd resistor, cap_cmim coupler and guard-ring generators, pictures, the closed-form IIP3 model (`pismo/theory`), the measurements (`pismo/measure`) and our own layout rules (`pismo/rules`) |
+| `pismo/` | the library: kit data, the cell type, the npn13G2 array, pair, quad, HBT and MOS mirror, rppd resistor, cap_cmim coupler and guard-ring generators, the router (`route.py`) and the floorplan reader (`floorplan.py`), pictures, the closed-form IIP3 model (`pismo/theory`), the measurements (`pismo/measure`) and our own layout rules (`pismo/rules`) |
 | `cells/` | the subcircuits that the generators write, committed and compared with each build |
 | `signoff/` | `primitives.toml`, `micromixer.toml`, the locked limits and `pending` |
 | `blocks/micromixer/` | the micromixer's hand-written top, bias and power sequence, the script that writes its schematic, and its description |
+| `blocks/routed_pair_load/` | the router's test block, its floorplan and its hand-written subcircuit |
 | `benches/` | ngspice decks of the primitives' rows and of the micromixer, with the twotone post script |
 | `studies/` | study decks and their Makefiles, the IIP3 study in `studies/iip3` with its report `doc/studies/iip3.md`, and the VLO wake-level study in `studies/wake-level` |
 | `tests/` | pytest tests |
-| `doc/` | the cell datasheet, cell pictures, the design-review table `doc/design_review.rst`, the micromixer's figures `doc/micromixer.md` and study reports |
+| `doc/` | the cell datasheet, cell pictures, the design-review table `doc/design_review.rst`, the micromixer's figures `doc/micromixer.md`, the router `doc/router.md` with its route reports in `doc/routes/`, and study reports |
 
 The cells, their ports and their signed-off figures are in `doc/primitives.md`.
 
-`make check` also runs `make rules`, our own LU.b, wide-metal spacing and guard-ring measurements (`python -m pismo.rules`) on every built GDS, which fail on a violation and on anything they cannot decide. It ends by summing the wiring capacitance of each netlist that `signoff run signoff/primitives.toml` has just extracted, as `doc/cells/wiring.md` does, and fails unless every total equals that run's `wiring_fF` figure within the relative `TOLERANCE` of `pismo/measure/wiring.py`. It fails too when a netlist, the report or a figure is missing or can't be read.
+`make check` also runs `make rules`, our own LU.b, wide-metal spacing and guard-ring measurements (`python -m pismo.rules`) on every built GDS, which fail on a violation and on anything they cannot decide. It ends by summing the wiring capacitance of each netlist that `signoff run signoff/primitives.toml` has just extracted, as `doc/cells/wiring.md` does, and fails unless every total equals that run's `wiring_fF` figure within the relative `TOLERANCE` of `pismo/measure/wiring.py`. It fails too when a netlist, the report or a figure is missing or can't be read. Last, it writes the route report of the test block to `build/route/`, with the pair's coupling from the extracted netlist, and `make routes` copies it into `doc/routes/`.

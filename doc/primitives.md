@@ -100,6 +100,13 @@ Three more cells hold sizes that once drew the MOS mirror off the kit's 5 nm gri
 | `mirror_mos_narrow` | `mos_mirror(device="sg13_lv_nmos", width=0.745, length=1.0)` | the same on a 1:1 NMOS | p | [mirror_mos_narrow](cells/mirror_mos_narrow.png) |
 | `mirror_mos_odd_length` | `mos_mirror(device="sg13_lv_nmos", input_fingers=2, output_fingers=[1], width=1.0, length=1.005)` | a gate 201 steps of 5 nm long | p | [mirror_mos_odd_length](cells/mirror_mos_odd_length.png) |
 
+The router's test block takes one more resistor, and is described in `doc/router.md`.
+
+| cell | generator | devices | ring | pictures |
+|---|---|---|---|---|
+| `resistor_load` | `resistor(8000, width=0.5)` | one rppd, w 0.5 um, l 15.48 um | p | [resistor_load](cells/resistor_load.png) |
+| `routed_pair_load` | `block("blocks/routed_pair_load/floorplan.toml")` | `pair_npn` on `mirror_hbt` with two `resistor_load`, routed | p | [routed_pair_load](routed_pair_load.png) |
+
 The sample sizes are those of the micromixer: the loop's six-unit devices, the bias mirror's 100 uA, the 330 ohm load and the 2 pF RF coupler with its bottom plate on the pin side. The HBT mirror has six units a side because two units a side missed the 2 % row at fast_hot (2.61 % on the schematic), mostly from self-heating. The MOS mirror runs at 0.27 V overdrive, since at 0.2 V its ratio error reached the 5 % row at fast_cold.
 
 | cell | port | net |
@@ -139,6 +146,8 @@ The decks in `benches/primitives` print the figures of the locked rows on the ex
 | rppd_value | resistor | resistor_rppd | DC, against 330 ohm | 0.084 % | tt | 1 % |
 | cmim_value | coupler | coupler_cmim | AC, against 2 pF | 0.150 % | tt | 2 % |
 | pair_offset (stretch) | pair | pair_npn | 0.5 mA a side, 30 mismatch samples, 3 sigma | -11.96 mV and +8.73 mV | tt | -10 mV to 10 mV |
+| routed_output_common_mode (stretch) | routed | routed_pair_load | 150 uA into IREF, bases 1.0 V under VCC | 2.330 V to 2.757 V | slow_hot, fast_cold | none |
+| routed_tail_current (stretch) | routed | routed_pair_load | the same | 150.36 uA to 153.07 uA | slow_hot, fast_hot | none |
 
 Each figure is compared once with a hand calculation in the tests.
 
@@ -147,6 +156,7 @@ Each figure is compared once with a hand calculation in the tests.
 - The rppd value against 260 x 2.285/2.012 + 35 = 330.28 ohm.
 - The MIM value against 1.5 fF/um2 x 36.46^2 + 0.04 fF/um x 4 x 36.46 = 1999.8 fF, plus 3.2 fF of extracted wiring between the plates.
 - The pair offset of an uneven test pair (2 units against 1) against the VBE of one unit at 0.25 mA and 0.5 mA.
+- The routed block's tail current against the 150 uA that its mirror copies, and its output common mode against 3.3 V - 8000.9 ohm x 75 uA = 2.700 V, on the schematic at tt.
 
 The pair misses its stretch row on its negative side by 1.96 mV. The locked row bounds the signed offset on both sides, and signoff prints it as a stretch miss, which gates nothing. We have not yet tried a layout that brings the lower bound inside -10 mV.
 
@@ -194,6 +204,8 @@ From `signoff run signoff/primitives.toml` as run by `make check`, with DRC, LVS
 | mirror_mos_narrow | 85.5 | 7.0 |
 | mirror_mos_odd_length | 103.9 | 8.9 |
 | mirror_sense | 1658.8 | 98.8 |
+| resistor_load | 68.4 | 3.0 |
+| routed_pair_load | 7747.1 | 179.7 |
 
 ## Not done yet
 
