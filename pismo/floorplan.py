@@ -14,6 +14,7 @@ from .ring import bounds, draw_ring, ring_box
 
 ROOT = Path(__file__).resolve().parents[1]
 MARGIN = 4.0
+ROUTER_KEYS = {"width", "space", "strap_width", "strap_space", "margin"}
 SUBSTRATE = "SUB"
 
 
@@ -77,6 +78,12 @@ def parse(data, where="floorplan"):
     router = data.get("router", {})
     if not isinstance(router, dict):
         raise FloorplanError(f"{where}: [router] must be a table")
+    extra = sorted(set(router) - ROUTER_KEYS)
+    if extra:
+        raise FloorplanError(f"{where}: [router] has unknown key {', '.join(extra)}")
+    margin = router.get("margin", MARGIN)
+    if isinstance(margin, bool) or not isinstance(margin, (int, float)) or not margin >= 0:
+        raise FloorplanError(f"{where}: [router] margin must be a length in um, got {margin!r}")
     floorplan = Floorplan(name, ports, places, guards, nets, router, where)
     check(floorplan)
     return floorplan
@@ -117,6 +124,9 @@ def placement(where, entry):
 def guard(where, entry):
     name = text(entry, "name", f"{where}: a [[guard]] entry")
     inside = f"{where}: guard {name}"
+    extra = sorted(set(entry) - {"name", "kind", "around"})
+    if extra:
+        raise FloorplanError(f"{inside}: unknown key {', '.join(extra)}")
     kind = entry.get("kind", "p")
     if kind != "p":
         raise FloorplanError(f"{inside}: a block's own ring is a p+ substrate ring, not {kind!r}")

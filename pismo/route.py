@@ -153,31 +153,23 @@ def too_near(first, second, space):
 
 
 class Obstacles:
-    """Every shape of the placed cells, by layer, as boxes with the spacing that each needs."""
-
     def __init__(self, layout, cell):
         self.boxes = {}
-        self.polygons = {}
         layers = [(index, metal) for index, metal in enumerate(kit.METALS)]
         layers += [(("via", index), via) for index, via in enumerate(kit.VIAS)]
         for key, pair in layers:
             index = layout.find_layer(*pair)
             if index is None:
                 self.boxes[key] = []
-                self.polygons[key] = []
                 continue
             region = db.Region(cell.begin_shapes_rec(index)).merged()
             boxes = []
-            polygons = []
             for number, polygon in enumerate(region.each()):
-                outline = polygon.to_dtype(layout.dbu)
-                bbox = outline.bbox()
+                bbox = polygon.to_dtype(layout.dbu).bbox()
                 wide = min(bbox.width(), bbox.height()) > VERY_WIDE_LINE
-                polygons.append(outline)
                 for piece in polygon.decompose_trapezoids():
                     boxes.append((piece.bbox().to_dtype(layout.dbu), wide, number))
             self.boxes[key] = boxes
-            self.polygons[key] = polygons
 
     def halo(self, key, wide, space):
         if isinstance(key, tuple):
@@ -431,7 +423,7 @@ class Router:
         # A* over the track grid, in tracks, with a fixed order of expansion so that a floorplan routes the same each time.
         targets = [node for node in goal["nodes"]]
         if not targets and goal.get("landing") is None:
-            return None, 0
+            return None
         box = goal.get("box")
 
         def estimate(node):
@@ -461,7 +453,7 @@ class Router:
                 path = [node]
                 while came[path[-1]] is not None:
                     path.append(came[path[-1]])
-                return path[::-1], len(cost)
+                return path[::-1]
             for step, price in self.neighbours(node):
                 if not allowed(step):
                     continue
@@ -471,7 +463,7 @@ class Router:
                     came[step] = node
                     heapq.heappush(frontier, (total + estimate(step), total, count, step))
                     count += 1
-        return None, len(cost)
+        return None
 
     def goal_box(self, nodes, landing_box=None):
         boxes = [(i, i, j, j) for _, i, j in nodes]
@@ -618,6 +610,9 @@ class Router:
             if partner is None:
                 continue
             axis, where = self.axis(net, partner)
+            if not on_grid(where, GRID):
+                raise RouteError(net.name, None, f"the pair's axis at {'y' if axis == 'x' else 'x'} = {where} lies off "
+                                                 f"the {GRID:g} um grid, so its tracks would too")
             if axis == "x" and y0 is None:
                 y0 = where - self.pitch / 2
             if axis == "y" and x0 is None:
@@ -645,7 +640,7 @@ class Router:
         for access in rest:
             start = access["node"]
             goal = {"nodes": tree, "box": self.goal_box(tree, landing_box), "landing": landing}
-            path, _ = self.search(net, [start], goal, allowed)
+            path = self.search(net, [start], goal, allowed)
             if path is None:
                 self.fail(net, access, tree, allowed)
             paths.append((path, path[-1] in tree))

@@ -278,6 +278,9 @@ def floorplan(**changes):
      "nokit_cell"),
     ({"ports": ["B"]}, "port B is no net"),
     ({"wires": []}, "unknown key wires"),
+    ({"router": {"widht": 0.4}}, "unknown key widht"),
+    ({"router": {"margin": -1}}, "margin must be a length"),
+    ({"guard": [{"name": "ring", "around": ["a"], "spacing": 1}]}, "unknown key spacing"),
 ])
 def test_a_bad_floorplan_fails_by_name(changes, message):
     cells = {"pin": lambda: pins_cell("pin", [("P", kit.METAL2, 0, 0)])}
@@ -331,3 +334,12 @@ def test_the_test_block_keeps_one_copy_of_each_kit_cell():
     names = [cell.name for cell in block.layout.each_cell()]
     assert names.count("npn13G2") == 1
     assert not [name for name in names if "$" in name]
+
+
+def test_a_pair_whose_axis_lies_off_the_grid_is_refused():
+    pins = pair_pins()
+    pins[0] = ("a.P", kit.METAL2, 0.0, -1.5025)
+    pins[2] = ("b.P", kit.METAL2, 30.0, -1.5025)
+    _, _, router, terminals = plain_router(pins)
+    with pytest.raises(RouteError, match="off the 0.005 um grid"):
+        router.route(pair_nets(terminals))

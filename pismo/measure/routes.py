@@ -1,10 +1,9 @@
 import argparse
-import json
 import math
 import sys
 from pathlib import Path
 
-from .twotone import read_text
+from .twotone import read_json
 from .wiring import NetlistError, read
 
 
@@ -14,12 +13,8 @@ class RouteReportError(ValueError):
 
 def read_floorplan(path):
     path = Path(path)
-    text = read_text(path, RouteReportError)
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise RouteReportError(f"{path}: the floorplan is not JSON ({error.msg}, line {error.lineno})") from None
-    if not isinstance(data, dict) or not isinstance(data.get("cell"), str):
+    data = read_json(path, RouteReportError, "floorplan")
+    if not isinstance(data.get("cell"), str):
         raise RouteReportError(f"{path}: the floorplan names no cell")
     route = data.get("route")
     nets = data.get("nets")

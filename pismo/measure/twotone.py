@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import sys
 from dataclasses import dataclass
@@ -51,6 +52,17 @@ def read_text(path, error=MeasureError):
         raise error(f"{path}: not UTF-8 text ({reason.reason} at byte {reason.start})") from None
     except OSError as reason:
         raise error(f"{path}: cannot be read ({reason.strerror})") from None
+
+
+def read_json(path, error, what):
+    text = read_text(path, error)
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as reason:
+        raise error(f"{path}: the {what} is not JSON ({reason.msg}, line {reason.lineno})") from None
+    if not isinstance(data, dict):
+        raise error(f"{path}: the {what} is not a JSON object")
+    return data
 
 
 def read_waveform(path):

@@ -1,5 +1,4 @@
 import argparse
-import json
 import math
 import sys
 from dataclasses import dataclass
@@ -9,7 +8,7 @@ import klayout.db as db
 
 from .. import kit
 from ..catalog import CELLS
-from ..measure.twotone import read_text
+from ..measure.twotone import read_json
 from . import Gds, Result, RuleError
 
 KINDS = {"p": "p+ substrate ring", "n": "n-well ring"}
@@ -47,13 +46,7 @@ class GroupResult:
 
 def read_floorplan(path):
     path = Path(path)
-    text = read_text(path, GuardError)
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise GuardError(f"{path}: the floorplan is not JSON ({error.msg}, line {error.lineno})") from None
-    if not isinstance(data, dict):
-        raise GuardError(f"{path}: the floorplan is not a JSON object")
+    data = read_json(path, GuardError, "floorplan")
     name = data.get("cell")
     if not isinstance(name, str) or not name:
         raise GuardError(f"{path}: the floorplan names no cell")
