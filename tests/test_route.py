@@ -81,6 +81,9 @@ def test_a_route_on_a_free_grid_is_the_shortest_in_tracks(end):
                for a in router.accesses)
     assert route.length == pytest.approx(manhattan * 0.64 + jogs, abs=1e-6)
 
+    # Vias by hand: one cut from each pin up to its Metal3 track, and one pair to run along Metal4 and back.
+    assert route.vias == 4
+
 
 # WALLED PIN
 
