@@ -13,13 +13,14 @@ make check    # everything CI runs: the tests, the build, every signoff run and 
 
 `make` creates a Python environment in `.venv/` with the packages of `pyproject.toml`. Each sign-off run is a file target on its report, `build/signoff/NAME/report.json`, which make renews only when a file under `pismo/`, `cells/`, `benches/`, `blocks/`, `signoff/` or `tests/faults/` is newer. So `make check` right after `make` runs the tests, our own layout measurements and the wiring agreement, and no sign-off run again, while a fresh clone, as in CI, runs each once. A run that fails leaves no report, so the next make runs it again.
 
-| run, on a fresh clone of commit 0bd920c with an empty HOME | cores | time |
-|---|---|---|
-| `make` | six (`taskset -c 2-7`) | 26 min 57 s |
-| `make check` right after it | six | 48 s |
-| `.ci/run` | two (`taskset -c 0,1`) | 67 min 41 s |
+| run, on a fresh clone with an empty HOME | commit | cores | time |
+|---|---|---|---|
+| `make` | 0bd920c | six (`taskset -c 2-7`) | 26 min 57 s |
+| `make check` right after it | 0bd920c | six | 48 s |
+| `.ci/run` | 0bd920c | two (`taskset -c 0,1`) | 67 min 41 s |
+| `.ci/run` | eb53680 | two (`taskset -c 0,1`) | 73 min 5 s |
 
-The two-core run is over the 60 minutes that CI may take. The micromixer's schematic benches take 61 minutes of it and its fault entry 5 more, and their CI forms are still to be shortened.
+The two-core run is over the 60 minutes that CI may take. Nearly all of it is the micromixer's schematic benches and its fault entry, whose CI forms are still to be shortened. The whole of `signoff run signoff/primitives.toml`, the routed test block included, took 38 s on two cores after a build.
 
 ## Tools the project needs
 
