@@ -484,10 +484,6 @@ class Router:
                     todo.append(step)
         return len(seen)
 
-    def commit(self, net, path):
-        for node in path:
-            self.owner[node] = net
-
     # STRAPS
 
     def strap_box(self, net):
@@ -496,6 +492,8 @@ class Router:
             raise RouteError(net.name, None, f"a supply net needs a strap as {{y = ...}} (horizontal) or {{x = ...}} "
                                              f"(vertical), got {strap!r}")
         key, where = next(iter(strap.items()))
+        if isinstance(where, bool) or not isinstance(where, (int, float)) or not math.isfinite(where) or not on_grid(where, GRID):
+            raise RouteError(net.name, None, f"its strap line {key} = {where!r} is no length on the {GRID:g} um grid")
         width = self.strap_width
         centres = [terminal.centre for terminal in net.terminals]
         half = width / 2
@@ -515,7 +513,7 @@ class Router:
                 raise RouteError(net.name, None, f"its strap at {key} = {where} lies within TM1.b of the strap of {other}")
         return key, box
 
-    def landing(self, net, box):
+    def landing(self, box):
         reach = TOP_VIA_SIZE / 2 + TOP_VIA_TOP
         inner = db.DBox(box.left + reach, box.bottom + reach, box.right - reach, box.top - reach)
         layer = ROUTING[-1]
@@ -705,7 +703,7 @@ class Router:
         self.routes[partner.name] = image
 
     def route_supply(self, net, accesses, key, box):
-        landing, landing_box = self.landing(net.name, box)
+        landing, landing_box = self.landing(box)
 
         def allowed(node):
             return self.free(node, net.name)

@@ -291,6 +291,15 @@ def test_a_bad_floorplan_fails_by_name(changes, message):
         build(parse(floorplan(**changes)), cells)
 
 
+@pytest.mark.parametrize("strap, message", [({"y": "low"}, "no length"), ({"y": 3.0025}, "no length"),
+                                            ({"z": 3.0}, "needs a strap as"), ({"x": 1.0, "y": 2.0}, "needs a strap as")])
+def test_a_bad_strap_is_refused_by_name(strap, message):
+    cells = {"pin": lambda: pins_cell("pin", [("P", kit.METAL2, 0, 0)])}
+    nets = [{"name": "A", "kind": "supply", "pins": ["a.P", "b.P"], "strap": strap}]
+    with pytest.raises(RouteError, match=f"net A: .*{message}"):
+        build(parse(floorplan(net=nets)), cells)
+
+
 def test_a_missing_or_garbled_floorplan_file_fails(tmp_path):
     with pytest.raises(FloorplanError, match="no floorplan"):
         read(tmp_path / "none.toml")
