@@ -1,4 +1,4 @@
 * resistor_lo_offset, written by pismo from the generator's parameters, not from the layout
 .subckt resistor_lo_offset PLUS MINUS SUB
-XR1 PLUS MINUS SUB rppd w=2u l=5.21u
+XR1 PLUS MINUS SUB rppd w=2u l=7.87u
 .ends resistor_lo_offset

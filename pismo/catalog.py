@@ -41,13 +41,15 @@ CELLS = {
     "device_ptat_a": lambda: npn_device(1, diode=True, name="device_ptat_a"),
     "device_ptat_b": lambda: npn_device(8, degeneration=1790, name="device_ptat_b"),
     "device_stack": lambda: npn_device(1, degeneration=1416, diode=True, name="device_stack"),
-    "resistor_lo_offset": lambda: resistor(708, width=2, name="resistor_lo_offset"),
+    "resistor_lo_offset": lambda: resistor(1052, width=2, name="resistor_lo_offset"),
     "resistor_sense": lambda: resistor(18400, width=0.5, name="resistor_sense"),
-    "mirror_bias": lambda: mos_mirror(device="sg13_hv_pmos", input_fingers=1, output_fingers=[1, 1, 16, 2, 2, 8],
+    "mirror_bias": lambda: mos_mirror(device="sg13_hv_pmos", input_fingers=1, output_fingers=[1, 1, 16, 2, 2, 16, 1],
                                       width=10.0, length=1.0, name="mirror_bias"),
 
     # MICROMIXER WAKE-UP
-    "mirror_sense": lambda: hbt_mirror(3, 4, degeneration=1416, name="mirror_sense"),
+    "mirror_sense": lambda: hbt_mirror(7, 8, degeneration=1416, name="mirror_sense"),
+    "mirror_sink": lambda: mos_mirror(device="sg13_lv_nmos", input_fingers=3, output_fingers=3, width=2.0, length=2.0,
+                                      name="mirror_sink"),
 
     # ROUTED TEST BLOCK
     "resistor_load": lambda: resistor(8000, width=0.5, name="resistor_load"),

@@ -21,7 +21,7 @@ DECK = """PTAT core of the micromixer's bias at {celsius} C
 .temp {celsius}
 {cells}
 Vcc vcc 0 3.3
-Xcopies pg qa sense base vlo hold boost vcc mirror_bias
+Xcopies pg qa sense base vlo hold boost sink vcc mirror_bias
 Xptat_a qa 0 0 device_ptat_a
 Xptat_b pg qa emitter 0 device_ptat_b
 Vmeter emitter 0 0
@@ -30,6 +30,7 @@ Rbase base 0 1k
 Rvlo vlo 0 1k
 Rhold hold 0 1k
 Rboost boost 0 1k
+Rsink sink 0 1k
 Vresistor rtop 0 1
 Xresistor rtop 0 0 rppd w=2u l={length}u
 .nodeset v(pg)=2.2 v(qa)=0.8

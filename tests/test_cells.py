@@ -14,7 +14,7 @@ NPN_ARRAYS = ["npn_unit", "pair_npn", "pair_npn1", "pair_npn3", "pair_npn4", "qu
               "mirror_sense"]
 KIT_PCELLS = ["resistor_rppd", "coupler_cmim", "mirror_mos", "coupler_lo", "coupler_bypass", "resistor_lo_bias",
               "resistor_lo_offset", "resistor_sense", "mirror_bias", "mirror_mos_pmos7", "mirror_mos_narrow",
-              "mirror_mos_odd_length", "resistor_load"]
+              "mirror_mos_odd_length", "resistor_load", "mirror_sink"]
 
 # Terminal of each device's substrate or body, counted from the instance name.
 BODY_TERMINAL = {"npn13G2": 4, "rppd": 3, "sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4}

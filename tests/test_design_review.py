@@ -7,7 +7,8 @@ import pytest
 
 TABLE = Path(__file__).parent.parent / "doc" / "design_review.rst"
 COLUMNS = ["id", "failing case", "severity", "fix or reason for none", "test or run", "status"]
-IDS = [f"DR{n}" for n in range(1, 12)] + [f"R{n}" for n in range(1, 5)] + [f"W{n}" for n in range(1, 6)]
+IDS = ([f"DR{n}" for n in range(1, 12)] + [f"R{n}" for n in range(1, 5)] + [f"W{n}" for n in range(1, 6)]
+       + [f"L{n}" for n in range(1, 6)])
 
 # The review of the wake-up revision gave these severities itself.
 WAKE_UP_REVIEW = {"W1": "serious", "W2": "serious", "W3": "serious", "W4": "serious", "W5": "minor"}
@@ -28,7 +29,7 @@ def rows(path=TABLE):
 
 def test_every_table_has_the_six_columns():
     tables = rows()
-    assert len(tables) == 3
+    assert len(tables) == 4
     for table in tables:
         assert table[0] == COLUMNS
         assert all(len(row) == len(COLUMNS) for row in table)

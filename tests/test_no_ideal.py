@@ -1,9 +1,11 @@
+import tomllib
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK = ROOT / "blocks" / "micromixer" / "micromixer.spice"
+CONFIGURATION = ROOT / "signoff" / "micromixer.toml"
 
 IDEAL = {
     "V": "voltage source",
@@ -113,6 +115,42 @@ def ideal_elements(path, top="micromixer"):
     return problems
 
 
+# NODE SHUNTS
+
+def option_words(text):
+    words = []
+    for word in text.replace(",", " ").split():
+        if word.startswith("."):
+            continue
+        words.append(word.split("=")[0].strip().lower())
+    return words
+
+
+def node_shunts(path):
+    if not path.is_file():
+        raise NetlistError(f"{path}: no configuration")
+    try:
+        configuration = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise NetlistError(f"{path}: {error}") from None
+
+    problems = []
+    options = configuration.get("spice", {}).get("options", "")
+    if not isinstance(options, str):
+        raise NetlistError(f"{path}: [spice] options is not a string")
+    if "rshunt" in option_words(options):
+        problems.append(f"{path}: [spice] options sets rshunt")
+
+    for bench in configuration.get("bench", []):
+        deck = path.parent.parent / bench["deck"]
+        if not deck.is_file():
+            raise NetlistError(f"{path}: bench {bench['name']} has no deck {bench['deck']}")
+        for number, text in logical_lines(deck):
+            if text.lower().startswith(".option") and "rshunt" in option_words(text):
+                problems.append(f"{deck} line {number}: sets rshunt")
+    return problems
+
+
 # CHECK AGAINST SMALL NETLISTS
 
 CLEAN = """* clean block
@@ -210,8 +248,71 @@ def test_an_unterminated_subcircuit_fails(tmp_path):
         ideal_elements(netlist(tmp_path, CLEAN.replace(".ends bench", "")))
 
 
+# NODE SHUNTS AGAINST SMALL CONFIGURATIONS
+
+SETTINGS = """[spice]
+options = "reltol=1e-6"
+
+[[bench]]
+name = "small"
+deck = "benches/small.sp"
+"""
+
+DECK = """* small bench
+.options method=gear
+.end
+"""
+
+
+def configuration(folder, settings=SETTINGS, deck=DECK):
+    (folder / "signoff").mkdir()
+    (folder / "benches").mkdir()
+    (folder / "benches" / "small.sp").write_text(deck)
+    path = folder / "signoff" / "small.toml"
+    path.write_text(settings)
+    return path
+
+
+def test_configuration_without_a_shunt_passes(tmp_path):
+    assert node_shunts(configuration(tmp_path)) == []
+
+
+def test_a_shunt_in_the_spice_options_fails(tmp_path):
+    path = configuration(tmp_path, SETTINGS.replace("reltol=1e-6", "reltol=1e-6 rshunt=1e12"))
+    assert node_shunts(path) == [f"{path}: [spice] options sets rshunt"]
+
+
+def test_a_shunt_in_a_bench_deck_fails(tmp_path):
+    path = configuration(tmp_path, deck=DECK.replace("method=gear", "method=gear\n+ RSHUNT = 1e12"))
+    problems = node_shunts(path)
+    assert len(problems) == 1
+    assert "small.sp line 2: sets rshunt" in problems[0]
+
+
+def test_a_missing_configuration_fails(tmp_path):
+    with pytest.raises(NetlistError, match="no configuration"):
+        node_shunts(tmp_path / "small.toml")
+
+
+def test_a_garbled_configuration_fails(tmp_path):
+    with pytest.raises(NetlistError, match="small.toml"):
+        node_shunts(configuration(tmp_path, SETTINGS.replace('"reltol=1e-6"', '"reltol=1e-6')))
+
+
+def test_a_missing_bench_deck_fails(tmp_path):
+    path = configuration(tmp_path)
+    (tmp_path / "benches" / "small.sp").unlink()
+    with pytest.raises(NetlistError, match="bench small has no deck"):
+        node_shunts(path)
+
+
 # THE BLOCK'S TARGET
 
 @pytest.mark.target
 def test_micromixer_schematic_has_no_ideal_element():
     assert ideal_elements(BLOCK) == []
+
+
+@pytest.mark.target
+def test_micromixer_configuration_sets_no_node_shunt():
+    assert node_shunts(CONFIGURATION) == []

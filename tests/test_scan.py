@@ -53,8 +53,14 @@ def test_block_groups_and_units():
     assert len(table.dummies) == 24
     assert all(".xdummy" in name for name in table.dummies)
 
-    assert len(table.mos_of("hv")) == 76
-    assert table.mos_of("lv") == []
+    assert len(table.mos_of("hv")) == 105
+
+    # The precharge sink's reference is the one thin-oxide mirror, three input fingers, three output
+    # fingers and two dummies.
+    assert sorted(device.instance for device in table.mos_of("lv")) == [
+        "xdut.xsink_mirror.xdummy_1", "xdut.xsink_mirror.xdummy_2", "xdut.xsink_mirror.xin_1",
+        "xdut.xsink_mirror.xin_2", "xdut.xsink_mirror.xin_3", "xdut.xsink_mirror.xout_1",
+        "xdut.xsink_mirror.xout_2", "xdut.xsink_mirror.xout_3"]
 
 
 def test_a_netlist_that_is_not_utf_8_names_the_file(tmp_path):
@@ -133,11 +139,18 @@ def test_committed_include_is_current():
     assert done.returncode == 0, done.stderr
 
 
-def test_a_stale_include_fails_the_check(tmp_path):
+def scratch_script(tmp_path):
     script = bench_script()
     script.OUTPUT = tmp_path / "scan.inc"
+    script.OFF_OUTPUT = tmp_path / "start_off.inc"
+    return script
+
+
+def test_a_stale_include_fails_the_check(tmp_path):
+    script = scratch_script(tmp_path)
+    script.main([])
     script.OUTPUT.write_text("set scan = ( v(xdut.eb) )\n")
-    with pytest.raises(SystemExit, match="differs from what scan.py writes"):
+    with pytest.raises(SystemExit, match="scan.inc differs from what scan.py writes"):
         script.main(["--check"])
 
     script.main([])
@@ -145,11 +158,86 @@ def test_a_stale_include_fails_the_check(tmp_path):
     assert script.OUTPUT.read_text().splitlines()[1].startswith("set scan = ( v(xdut.eb) ")
 
 
-def test_a_missing_include_fails_the_check(tmp_path):
-    script = bench_script()
-    script.OUTPUT = tmp_path / "scan.inc"
+def test_a_stale_start_fails_the_check(tmp_path):
+    script = scratch_script(tmp_path)
+    script.main([])
+    lines = script.OFF_OUTPUT.read_text().splitlines()
+    script.OFF_OUTPUT.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(SystemExit, match="start_off.inc differs from what scan.py writes"):
+        script.main(["--check"])
+
+
+@pytest.mark.parametrize("missing", ["OUTPUT", "OFF_OUTPUT"])
+def test_a_missing_include_fails_the_check(tmp_path, missing):
+    script = scratch_script(tmp_path)
+    script.main([])
+    getattr(script, missing).unlink()
     with pytest.raises(SystemExit, match="differs from what scan.py writes"):
         script.main(["--check"])
+
+
+# OPERATING POINT START
+
+def test_every_npn_of_the_block_starts_off():
+    names = scan.every_npn(BLOCK)
+    assert len(names) == len(set(names))
+    table = scan.read_devices(BLOCK)
+    assert sum(group.members for group in table.npn) + len(table.dummies) == len(names)
+    lines = scan.off_include(names, "the block").splitlines()
+    assert "alter @q.xdut.xquad.xa_1.qnpn13g2[off]=1" in lines
+    assert "alter @q.xdut.xq1.xdummy1.qnpn13g2[off]=1" in lines
+    assert all(line.startswith("*") for line in lines[:2])
+    assert len(lines) == len(names) + 2
+
+
+def test_every_npn_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no netlist"):
+        scan.every_npn(tmp_path / "absent.spice")
+
+
+def test_a_block_without_npn_has_nothing_to_start(tmp_path):
+    path = tmp_path / "mos.spice"
+    path.write_text(".subckt micromixer VCC GND RF LOP LON IFP IFN PD\n"
+                    "XSWITCH IFP PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1\n.ends micromixer\n")
+    with pytest.raises(MeasureError, match="holds no npn13G2"):
+        scan.every_npn(path)
+
+
+RUNNING = """xdut.vlo = 2.5969000000e+00
+xdut.xbias.pg = 2.2060000000e+00
+xdut.xq1.xq_1.t = 1.5000000000e+00
+q.xdut.xq1.xq_1.qnpn13g2#collci = 1.0000000000e+00
+vcc#branch = -3.7060000000e-03
+vcc = 3.3000000000e+00
+"""
+
+
+def test_the_node_guess_takes_every_node_of_the_block():
+    voltages = scan.running_point(RUNNING, "running_point.txt")
+    assert voltages["xdut.vlo"] == pytest.approx(2.5969)
+    lines = scan.nodes_include(voltages, "the test").splitlines()
+    assert [line for line in lines if not line.startswith("*")] == [
+        ".nodeset v(xdut.vlo)=2.597", ".nodeset v(xdut.xbias.pg)=2.206", ".nodeset v(xdut.xq1.xq_1.t)=1.5"]
+
+
+@pytest.mark.parametrize("line", ["xdut.vlo = two volts", "xdut.vlo 2.5", "xdut.vlo = nan", "xdut vlo = 2.5"])
+def test_a_garbled_running_point_fails(line):
+    with pytest.raises(MeasureError, match="running_point.txt line 2: cannot read"):
+        scan.running_point(f"xdut.a = 0.93\n{line}\n", "running_point.txt")
+
+
+def test_a_running_point_without_the_block_fails():
+    with pytest.raises(MeasureError, match="no node of xdut"):
+        scan.nodes_include(scan.running_point("vcc = 3.3\n", "running_point.txt"), "the test")
+
+
+def test_the_start_script_fails_on_a_missing_file(tmp_path):
+    script = ROOT / "benches" / "micromixer" / "start.py"
+    done = subprocess.run(["python3", str(script), str(tmp_path / "absent.txt")], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert done.stderr.startswith("start: ")
+    assert "absent.txt" in done.stderr
 
 
 # LO-PERIOD MEANS
@@ -179,6 +267,11 @@ def test_the_lo_averages_out_of_a_period_mean():
 
 # CONDUCTION (W3)
 
+def recorded(level, times):
+    # A current as ngspice records it moves a little from point to point.
+    return level + 1e-9 * numpy.sin(2 * numpy.pi * scan.LO * times)
+
+
 def conduction(mean, vce=3.3, times=None):
     times = uneven(40 * PERIOD) if times is None else times
     current = mean + 40e-6 * numpy.sin(2 * numpy.pi * scan.LO * times)
@@ -191,7 +284,7 @@ def two_groups(mean, units=1, representative_units=1):
     table = {
         "time": times,
         "v(run_c)": numpy.full(len(times), 1.0),
-        "@q.running.qnpn13g2[ic]": numpy.full(len(times), 100e-6),
+        "@q.running.qnpn13g2[ic]": recorded(100e-6, times),
         "v(swing_c)": numpy.full(len(times), 3.3),
         "@q.swinging.qnpn13g2[ic]": current,
     }
@@ -223,6 +316,14 @@ def test_a_block_that_never_conducts_fails():
         scan.vce_max(table, devices(npn("q", "c", "0", "0")))
 
 
+def test_a_current_that_never_changes_fails():
+    # ngspice writes a device current saved before a reset as one value at every point.
+    times, _, _ = conduction(15e-6)
+    table = {"time": times, "v(c)": numpy.full(len(times), 1.0), "@q.q.qnpn13g2[ic]": numpy.full(len(times), 50e-6)}
+    with pytest.raises(MeasureError, match=r"holds 5e-05 A at all \d+ time points, so ngspice did not record it"):
+        scan.vce_max(table, devices(npn("q", "c", "0", "0")))
+
+
 def test_a_larger_vce_where_the_current_does_not_count():
     # 3.0 V for the first 20 periods with no current, then 1.2 V at 100 uA.
     times = uneven(40 * PERIOD)
@@ -247,7 +348,7 @@ def test_vce_and_veb_take_the_greater_device(order):
     # VCE peaks at 1.1 V on one and 1.0 V on two, reverse VEB at 0.2 V on one and 0.5 V on two.
     table = {"time": times, "v(c_one)": low, "v(c_two)": high, "v(e_one)": 0.2 * low / 1.3,
              "v(e_two)": 0.5 * high / 1.5,
-             "@q.one.qnpn13g2[ic]": numpy.full(len(times), 1e-3), "@q.two.qnpn13g2[ic]": numpy.full(len(times), 1e-3)}
+             "@q.one.qnpn13g2[ic]": recorded(1e-3, times), "@q.two.qnpn13g2[ic]": recorded(1e-3, times)}
     groups = {name: npn(name, f"c_{name}", "0", f"e_{name}") for name in ("one", "two")}
     found = devices(*(groups[name] for name in order))
 
@@ -281,28 +382,35 @@ def test_mos_takes_the_greatest_of_vgs_vds_and_vgd(drain, gate, source, expected
     assert figure.value == pytest.approx(expected)
 
 
-def test_a_class_without_devices_prints_a_line_without_a_figure():
+@pytest.mark.parametrize("stress, expected", [(1.649, 1.649), (1.651, 1.651)])
+def test_a_thin_oxide_device_just_past_1_65_v_reads_as_it_is(stress, expected):
+    times = uneven(4 * PERIOD)
+    table = {"time": times, "v(g)": stress * numpy.ones(len(times))}
+    figure = scan.mos_max(table, devices(mos=[scan.Mos("m", "lv", "0", "g", "0", "0")]), "lv")
+    assert (figure.name, figure.value) == ("lv_mos_max_v", pytest.approx(expected, abs=1e-12))
+
+
+@pytest.mark.parametrize("kind", ["hv", "lv"])
+def test_a_class_without_devices_fails(kind):
     times = uneven(40 * PERIOD)
     steady = numpy.ones(len(times))
     table = {"time": times, "v(c)": steady, "v(b)": 0.9 * steady, "v(g)": 3.3 * steady,
-             "@q.q.qnpn13g2[ic]": 1e-3 * steady}
-    found = devices(npn("q", "c", "b", "0"), mos=[scan.Mos("m", "hv", "0", "g", "0", "0")])
-    figures = scan.scan(table, found)
-    lines = scan.printed(figures)
-    assert [line.split(" = ")[0] for line in lines if " = " in line] == [
-        "vce_max_v", "veb_reverse_max_v", "hv_mos_max_v"]
-    assert "# the block holds no sg13_lv device, so lv_mos_max_v is not printed" in lines
-    assert not any("=" in line for line in lines if line.startswith("#"))
+             "@q.q.qnpn13g2[ic]": recorded(1e-3, times)}
+    other = "lv" if kind == "hv" else "hv"
+    found = devices(npn("q", "c", "b", "0"), mos=[scan.Mos("m", other, "0", "g", "0", "0")])
+    with pytest.raises(MeasureError, match=f"holds no sg13_{kind} device, so {kind}_mos_max_v has no figure"):
+        scan.scan(table, found)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_of_two_runs_in_both_orders(order):
-    slow = [scan.Figure("vce_max_v", 1.2, "a", 0.0), scan.Figure("veb_reverse_max_v", 0.3, "b", 0.0), "hv", "lv"]
-    fast = [scan.Figure("vce_max_v", 1.1, "c", 0.0), scan.Figure("veb_reverse_max_v", 0.4, "d", 0.0), "hv", "lv"]
+    slow = [scan.Figure("vce_max_v", 1.2, "a", 0.0), scan.Figure("veb_reverse_max_v", 0.3, "b", 0.0),
+            scan.Figure("hv_mos_max_v", 3.1, "e", 0.0), scan.Figure("lv_mos_max_v", 1.2, "g", 0.0)]
+    fast = [scan.Figure("vce_max_v", 1.1, "c", 0.0), scan.Figure("veb_reverse_max_v", 0.4, "d", 0.0),
+            scan.Figure("hv_mos_max_v", 3.2, "f", 0.0), scan.Figure("lv_mos_max_v", 1.1, "h", 0.0)]
     runs = [slow, fast]
     found = scan.worst(*(runs[index] for index in order))
-    assert [(figure.device, figure.value) for figure in found[:2]] == [("a", 1.2), ("d", 0.4)]
-    assert found[2:] == ["hv", "lv"]
+    assert [(figure.device, figure.value) for figure in found] == [("a", 1.2), ("d", 0.4), ("f", 3.2), ("g", 1.2)]
 
 
 # MISSING INPUT

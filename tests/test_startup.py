@@ -54,6 +54,7 @@ def table(gain_db=HAND_GAIN_DB, if_volts=None, stop=10.065e-6, longest=wakeup.LO
     intermediate = output * numpy.cos(2 * numpy.pi * 1.0e9 * times + 0.4)
     intermediate += 2e-3 * numpy.cos(2 * numpy.pi * 19.0e9 * times)
     steady = numpy.ones(len(times))
+    ripple = 1e-9 * numpy.cos(2 * numpy.pi * 19.0e9 * times)
 
     # Both npn13G2 groups of the case netlist conduct, and the MOS nodes stay at their levels.
     return {
@@ -65,8 +66,8 @@ def table(gain_db=HAND_GAIN_DB, if_volts=None, stop=10.065e-6, longest=wakeup.LO
         "v(xdut.basea)": base * steady,
         "v(xdut.baseb)": base * steady,
         "v(xdut.emitter)": emitter * steady,
-        "@q.xdut.xqa.qnpn13g2[ic]": 100e-6 * steady,
-        "@q.xdut.xqb.qnpn13g2[ic]": 300e-6 * steady,
+        "@q.xdut.xqa.qnpn13g2[ic]": 100e-6 * steady + ripple,
+        "@q.xdut.xqb.qnpn13g2[ic]": 300e-6 * steady + ripple,
     }
 
 
@@ -293,15 +294,24 @@ HAND_MIXER_GAIN_DB = 7.0103
 MIXER_SCAN = """
 .subckt micromixer VCC GND RF LOP LON IFP IFN PD
 XDIODE DIODE DIODE GND GND npn13G2 Nx=1
+XSWITCH IFN VCC GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+XCORE DIODE DIODE GND GND sg13_lv_nmos w=1u l=0.13u ng=1
 .ends micromixer
 """
 
 
-def simulate(deck, folder, stand_in, models=""):
+def simulate(deck, folder, stand_in, models="", npn=()):
     # signoff adds the configuration's options, and the deck's step control rests on its reltol.
     options = re.search(r'(?m)^options = "(.*)"$', CONFIGURATION.read_text())[1]
     title, rest = deck.read_text().split("\n", 1)
     (folder / deck.name).write_text(f"{title}\n.option {options}\n{models}{stand_in}\n{rest}")
+
+    # The stand-in starts its operating point from no node guess and with its own devices off.
+    benches = folder / "benches" / "micromixer"
+    benches.mkdir(parents=True, exist_ok=True)
+    (benches / "start_nodes.inc").write_text("* no node guess for the stand-in\n")
+    off = scan.off_include(npn, "the stand-in") if npn else "* the stand-in holds no npn13G2\n"
+    (benches / "start_off.inc").write_text(off)
 
     # The decks include the scan list from $ROOT, here the run folder.
     environment = dict(os.environ, ROOT=str(folder))
@@ -320,11 +330,12 @@ def test_startup_deck_gives_the_hand_gain(tmp_path):
     include.parent.mkdir(parents=True)
     include.write_text(scan.include(scan.read_devices(netlist), "the stand-in"))
 
-    simulate(STARTUP_DECK, tmp_path, MIXER, models)
+    simulate(STARTUP_DECK, tmp_path, MIXER, models, scan.every_npn(netlist))
     done = run(*FILES, folder=tmp_path, netlist=netlist)
     assert done.returncode == 0, done.stderr
     printed = printed_figures(done)
-    assert list(printed) == ["gain_db", "gain_fast_db", "gain_settled_db", "vce_max_v", "veb_reverse_max_v"]
+    assert list(printed) == ["gain_db", "gain_fast_db", "gain_settled_db", "vce_max_v", "veb_reverse_max_v",
+                             "hv_mos_max_v", "lv_mos_max_v"]
     for name in ("gain_db", "gain_fast_db", "gain_settled_db"):
         assert float(printed[name]) == pytest.approx(HAND_MIXER_GAIN_DB, abs=0.01)
 

@@ -1,11 +1,14 @@
 import math
+import os
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy
 import pytest
 
-from pismo.measure import scan, wakeup
+from pismo.measure import scan, twotone, wakeup
 from pismo.measure.twotone import MeasureError
 
 from post_script import run_post_script
@@ -67,7 +70,24 @@ def wake_run(envelope, awake=60 * NS, after=12 * NS, base_offset=0.0, seed=7):
         "@q.xdut.xqa.qnpn13g2[ic]": numpy.where(running, 100e-6, 0.0) + displacement,
         "@q.xdut.xqb.qnpn13g2[ic]": numpy.where(running, 300e-6, 0.0) + displacement,
     })
+    table.update(precharge(times))
     return table, rise
+
+
+# The precharge window runs from 1 ns to 20 ns after the PD fall, with node A 0.3 V under Q3's level.
+# Node A rests at 0 V before it and runs at 0.9 V after it.
+Q3_ON = 0.8
+OPEN = FALL + 1 * NS
+CLOSE = FALL + 20 * NS
+
+
+def precharge(times, dips=()):
+    precharging = numpy.interp(times, [0, OPEN - 0.1 * NS, OPEN + 0.1 * NS, CLOSE - 0.1 * NS, CLOSE + 0.1 * NS, 1],
+                               [0, 0, 2.3, 2.3, 0, 0])
+    node_a = numpy.select([times < OPEN, times < CLOSE], [0.0, Q3_ON - 0.3], 0.9)
+    for at, margin in dips:
+        node_a = numpy.where(abs(times - at) < 0.2 * NS, Q3_ON - margin, node_a)
+    return {"v(xdut.a)": node_a, "v(xdut.precharging)": precharging, "v(q3_on)": numpy.full(len(times), Q3_ON)}
 
 
 def settled_run(envelope=lambda since: numpy.ones(len(since)), stop=20 * NS):
@@ -356,7 +376,7 @@ def test_signoff_run_prints_every_figure(tmp_path):
     assert done.returncode == 0, done.stderr
     printed = printed_figures(done)
     assert list(printed) == ["t_wake_ns", "vce_max_v", "veb_reverse_max_v", "hv_mos_max_v", "lv_mos_max_v",
-                             "t_end_ns"]
+                             "t_end_ns", "precharge_margin_v"]
 
     # 1 - 0.9 exp(-t / 3 ns) averages a deficit of 2.7 (exp(-5/3) - exp(-2)) = 0.1446 from 5 ns to 6 ns and
     # 2.7 (exp(-2) - exp(-7/3)) = 0.1036 from 6 ns to 7 ns, against 1 - 10^(-1/20) = 0.1087 for 1 dB.
@@ -413,3 +433,75 @@ def test_the_settled_run_is_required_without_abort(tmp_path):
     done = run("wakeup.txt", folder=tmp_path)
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+# PRECHARGE MARGIN
+
+def precharge_table(dips=(), stop=40 * NS):
+    times = uneven(stop)
+    return {"time": times, **precharge(times, dips)}
+
+
+@pytest.mark.parametrize("margin", [0.149, 0.151])
+def test_a_margin_just_past_0_15_v_reads_as_it_is(margin):
+    figure = wakeup.precharge_margin(precharge_table([(FALL + 10 * NS, margin)]), FALL)
+    assert figure.name == "precharge_margin_v"
+    assert figure.value == pytest.approx(margin, abs=1e-9)
+    assert figure.time == pytest.approx(FALL + 10 * NS, abs=0.2 * NS)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.17), (0.17, 0.2)])
+def test_the_least_of_two_margins_in_both_orders(first, second):
+    figure = wakeup.precharge_margin(precharge_table([(FALL + 5 * NS, first), (FALL + 15 * NS, second)]), FALL)
+    assert figure.value == pytest.approx(0.17, abs=1e-9)
+    assert figure.time == pytest.approx(FALL + (5 if first < second else 15) * NS, abs=0.2 * NS)
+
+
+def test_node_a_after_the_window_is_not_judged():
+    # Once the loop runs, node A stands over Q3's level, so a margin after the close is no fault.
+    figure = wakeup.precharge_margin(precharge_table([(CLOSE + 5 * NS, -0.1)]), FALL)
+    assert figure.value == pytest.approx(0.3, abs=1e-9)
+
+
+def test_node_a_between_the_fall_and_the_window_is_judged():
+    figure = wakeup.precharge_margin(precharge_table([(FALL + 0.5 * NS, 0.05)]), FALL)
+    assert figure.value == pytest.approx(0.05, abs=1e-9)
+
+
+def test_a_window_that_never_opens_fails():
+    table = precharge_table()
+    table["v(xdut.precharging)"] = numpy.zeros(len(table["time"]))
+    with pytest.raises(MeasureError, match="under the 1 V of a window that opened"):
+        wakeup.precharge_margin(table, FALL)
+
+
+def test_a_window_that_never_closes_fails():
+    table = precharge_table(stop=CLOSE - 2 * NS)
+    with pytest.raises(MeasureError, match="does not close within the run"):
+        wakeup.precharge_margin(table, FALL)
+
+
+@pytest.mark.parametrize("column", wakeup.PRECHARGE_COLUMNS)
+def test_a_missing_precharge_column_fails(column):
+    table = precharge_table()
+    del table[column]
+    with pytest.raises(MeasureError, match=re.escape(column)):
+        wakeup.precharge_margin(table, FALL)
+
+
+def test_the_margin_against_a_hand_set_operating_point(tmp_path):
+    # Node A is set to 0.55 V by a source, and an operating point of the same Q3 and Q2 copy gives
+    # Q3's level at 1 uA a unit. The margin must be that level less 0.55 V.
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    deck = (CASES / "precharge_margin.sp").read_text()
+    deck = deck.replace("MODELS", str(models)).replace("MIRROR", str(ROOT / "cells" / "mirror_q3q2.spice"))
+    (tmp_path / "margin.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "margin.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    level = float(re.search(r"^v\(q3_on\) = (\S+)", done.stdout, re.M).group(1))
+
+    # IS of 1.2e-17 A and NF of 1.018 give 0.662 V for 1 uA a unit at 27 C. The reverse Early voltage
+    # of 5.3 V adds 3.6 mV and the 75 ohm emitter resistors 0.5 mV. Twice the current would add 18 mV.
+    assert level == pytest.approx(0.666, abs=0.010)
+    figure = wakeup.precharge_margin(twotone.read_waveform(tmp_path / "margin.txt"), 1 * NS)
+    assert figure.value == pytest.approx(level - 0.55, abs=1e-4)

@@ -4,6 +4,7 @@ Micromixer power-down current
 Xdut vcc 0 rfpin lop lon ifp ifn pd micromixer
 Vcc vcc 0 {vdd}
 Vpd pd 0 {vdd}
+.include $ROOT/benches/micromixer/start_nodes.inc
 
 * RF PIN
 Rrf rfpin 0 50
@@ -21,6 +22,7 @@ Cifp ifp 0 100f
 Cifn ifn 0 100f
 
 .control
+.include $ROOT/benches/micromixer/start_off.inc
 tran 0.5p 20n 0 0.5p
 
 * CURRENT FROM VCC AND PD

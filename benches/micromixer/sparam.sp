@@ -4,6 +4,7 @@ Micromixer RF port reflection
 Xdut vcc 0 rfpin lop lon ifp ifn pd micromixer
 Vcc vcc 0 {vdd}
 Vpd pd 0 0
+.include $ROOT/benches/micromixer/start_nodes.inc
 
 * PORTS
 * The RF port is driven from 50 ohm. The LO pins rest at their bias behind their 50 ohm sources.
@@ -16,6 +17,13 @@ Cifp ifp 0 100f
 Cifn ifn 0 100f
 
 .control
+.include $ROOT/benches/micromixer/start_off.inc
+
+* RUNNING POINT
+* benches/micromixer/start.py writes start_nodes.inc from this file.
+op
+print all > running_point.txt
+
 ac lin 21 19.5g 20.5g
 let port = v(rfpin)/((v(rfsource) - v(rfpin))/50)
 let reflection = 20*log10(abs((port - 50)/(port + 50)))

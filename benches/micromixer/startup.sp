@@ -11,6 +11,7 @@ Micromixer start-up from the supply
 
 * BLOCK
 Xdut vcc 0 rfpin lop lon ifp ifn pd micromixer
+.include $ROOT/benches/micromixer/start_nodes.inc
 Vcc vcc 0 pwl(0 {settled * vdd} {ramp} {vdd} {tones_start} {vdd})
 Vpd pd 0 0
 
@@ -45,7 +46,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 .include $ROOT/benches/micromixer/scan.inc
-save v(ifp) v(ifn) v(rfpin) v(pd) $scan
 
 * RUN TIMES
 * The tones start 50 ns after the ramp, the wake-up row's limit, and run 5 ns before the last 10 ns
@@ -56,17 +56,20 @@ let lead = 5n
 let window = 10n
 alterparam settle = $&settle
 
-* The ramps start with uic from every node at 0 V, where a block without supply sits, and so skip a
-* DC solution with every device off. The 1 ns step limit lets the ramp run in long steps, and the
-* truncation error control takes the steps down to about 1 ps once the tones start, so the written
-* points are not uniform.
+* The ramps start from the operating point with VCC at 0 V, where every node of the block sits at
+* 0 V. Started with uic instead, the first time point failed at fast_cold. The 1 ns step limit lets the
+* ramp run in long steps, and the truncation error control takes the steps down to about 1 ps once the
+* tones start, so the written points are not uniform. Each run saves its vectors after its reset,
+* since a device current saved before the reset is written as one value at every time point.
 
 * SLOW RAMP
 let ramp = 10u
 alterparam ramp = $&ramp
 reset
+save v(ifp) v(ifn) v(rfpin) v(pd) $scan
 let stop = ramp + settle + lead + window
-tran 1p $&stop 0 1n uic
+.include $ROOT/benches/micromixer/start_off.inc
+tran 1p $&stop 0 1n
 wrdata startup_slow.txt v(ifp) v(ifn) v(rfpin) v(pd) $scan
 destroy all
 
@@ -74,15 +77,19 @@ destroy all
 let ramp = 100n
 alterparam ramp = $&ramp
 reset
+save v(ifp) v(ifn) v(rfpin) v(pd) $scan
 let stop = ramp + settle + lead + window
-tran 1p $&stop 0 1n uic
+.include $ROOT/benches/micromixer/start_off.inc
+tran 1p $&stop 0 1n
 wrdata startup_fast.txt v(ifp) v(ifn) v(rfpin) v(pd) $scan
 destroy all
 
 * SETTLED
 alterparam settled = 1
 reset
+save v(ifp) v(ifn) v(rfpin)
 let save = stop - window - 50p
+.include $ROOT/benches/micromixer/start_off.inc
 tran 1p $&stop $&save 1n
 wrdata startup_settled.txt v(ifp) v(ifn) v(rfpin)
 .endc

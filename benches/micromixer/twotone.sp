@@ -2,6 +2,7 @@ Micromixer two-tone conversion
 
 * BLOCK
 Xdut vcc 0 rfpin lop lon ifp ifn pd micromixer
+.include $ROOT/benches/micromixer/start_nodes.inc
 Vcc vcc 0 {vdd}
 Vpd pd 0 0
 
@@ -28,6 +29,7 @@ Cifn ifn 0 100f
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+.include $ROOT/benches/micromixer/start_off.inc
 tran 0.25p 15n 0 0.25p
 
 * DEVICE VOLTAGES

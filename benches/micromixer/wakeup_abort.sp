@@ -7,6 +7,7 @@ Micromixer power-down 15 ns after wake-up
 
 * BLOCK
 Xdut vcc 0 rfpin lop lon ifp ifn pd micromixer
+.include $ROOT/benches/micromixer/start_nodes.inc
 Vcc vcc 0 {vdd}
 Vpd pd 0 pwl(0 {vdd} {pd_fall} {vdd} {pd_fall + 100p} 0 {pd_rise} 0 {pd_rise + 100p} {vdd})
 
@@ -42,6 +43,7 @@ option numdgt=12
 save v(ifp) v(ifn) v(rfpin) v(pd) $scan
 
 * The run starts from the DC power-down point and goes on after PD rises until every base is back.
+.include $ROOT/benches/micromixer/start_off.inc
 tran 1p 100n 0 1n
 wrdata wakeup.txt v(ifp) v(ifn) v(rfpin) v(pd) $scan
 .endc

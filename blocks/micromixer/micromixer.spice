@@ -29,18 +29,27 @@ Xloadp VCC IFP GND resistor_rppd
 Xloadn VCC IFN GND resistor_rppd
 
 * BIAS AND SEQUENCE
-Xbias VCC GND BASE VLO VCAS PD PDB PDL HARD LOOP_HOLD PRE_GATE micromixer_bias
-Xsequence VCC GND PD PDB PDL HARD SINK_GATE A VLO VCAS micromixer_sequence
+Xbias VCC GND BASE VLO VCAS PDB PDI VL HARD LOOP_HOLD PRE_GATE BOOSTB SINK_REFERENCE micromixer_bias
+Xsequence VCC GND PD PDB PDI VL HARD A VLO VCAS LOOP_HOLD PRECHARGING PRECHARGE_DONE micromixer_sequence
 
 * PRECHARGE
-* The follower lifts node A to about one VBE of ptat_a less its own threshold, under Q3's conduction,
-* and turns itself off once the loop lifts node A. Its drain switch splits VCC in power-down. The
-* switch is a PMOS on the PD pin, since an NMOS on PDB would lift PDB over VCC as the follower's
-* drain rises. In power-down a keeper holds the drain a threshold under PDL, so the PD edge cannot
-* pull it under ground.
-Xprecharge_enable PRECHARGE PD VCC VCC sg13_hv_pmos w=4u l=0.45u ng=1
-Xprecharge_keeper VCC PDL PRECHARGE GND sg13_hv_nmos w=0.5u l=0.5u ng=1
-Xprecharge PRECHARGE PRE_GATE A GND sg13_hv_nmos w=4u l=0.45u ng=1
+* The follower lifts node A against the precharge sink while BOOSTB is low, from the reference's level
+* until the loop's release, and node A settles where the two balance, under Q3's conduction. Once the
+* window ends the drain is held at VCAS rather than ground, since a drain under node A would turn the
+* follower round and load the RF node.
+Xprecharge_enable PRECHARGE BOOSTB VCC VCC sg13_hv_pmos w=4u l=0.45u ng=1
+Xprecharge_hold PRECHARGE PRECHARGE_DONE VCAS GND sg13_hv_nmos w=0.5u l=0.5u ng=1
+Xprecharge PRECHARGE PRE_GATE A GND sg13_hv_nmos w=1u l=0.45u ng=1
+
+* PRECHARGE SINK
+* The sg13_lv mirror sits under an sg13_hv cascode whose gate is PRE_GATE during the window and ground
+* otherwise, so its drain stays a VGS under PRE_GATE.
+Xsink_mirror SINK_REFERENCE SINK_DRAIN GND mirror_sink
+Xsink_cascode A SINK_CASCODE SINK_DRAIN GND sg13_hv_nmos w=2u l=0.45u ng=1
+Xsink_pass PRE_GATE PRECHARGING SINK_CASCODE GND sg13_hv_nmos w=0.5u l=0.5u ng=1
+Xsink_off SINK_CASCODE PRECHARGE_DONE GND GND sg13_hv_nmos w=0.5u l=0.5u ng=1
+Xsink_drain_hold SINK_DRAIN PDI GND GND sg13_hv_nmos w=0.5u l=0.5u ng=1
+Xsink_reference_hold SINK_REFERENCE PDI GND GND sg13_hv_nmos w=0.5u l=0.5u ng=1
 
 * LOOP HOLD
 * Until the VLO stack is up, IZ goes to ground.
@@ -49,28 +58,44 @@ Xhold_base BASE LOOP_HOLD GND GND sg13_hv_nmos w=4u l=0.45u ng=1
 * STANDING SINKS
 * About 1 uA a unit keeps EA and EB a VBE under the LO bases rather than at their peak, so Q1 does
 * not first conduct from a peak-detected collector.
-Xsink_ea EA SINK_GATE GND GND sg13_hv_nmos w=0.15u l=10u ng=1
-Xsink_eb EB SINK_GATE GND GND sg13_hv_nmos w=0.15u l=10u ng=1
+Xsink_ea EA VL GND GND sg13_hv_nmos w=0.15u l=10u ng=1
+Xsink_eb EB VL GND GND sg13_hv_nmos w=0.15u l=10u ng=1
 
 * POWER-DOWN ENTRY
-* The cut joins Q1's base to node A. Q2's collector falls through a sink, and node A and the loop's
-* middle are held once HARD rises.
-Xcut BASE PDL A GND sg13_hv_nmos w=4u l=0.45u ng=1
-Xsink_c2 C2 PDL GND GND sg13_hv_nmos w=0.15u l=3u ng=1
-Xentry_ea EA PDL GND GND sg13_hv_nmos w=0.15u l=3u ng=1
-Xentry_eb EB PDL GND GND sg13_hv_nmos w=0.15u l=3u ng=1
+* The cut joins Q1's base to node A, and the entry sink takes both under Q3's conduction within a few
+* nanoseconds, since Q3 alone discharges them too slowly and Q2 then drives the quad at a high VCE
+* while the bases fall. Q2's collector and VCAS fall through sinks, since VCAS otherwise stays over an
+* NMOS threshold on the stack's diodes and keeps HARD down. Node A and the loop's middle are held once
+* HARD rises.
+Xcut BASE PDI A GND sg13_hv_nmos w=4u l=0.45u ng=1
+Xentry_a A PDI GND GND sg13_hv_nmos w=2u l=0.5u ng=1
+Xsink_c2 C2 PDI GND GND sg13_hv_nmos w=0.15u l=3u ng=1
+Xentry_ea EA PDI GND GND sg13_hv_nmos w=0.15u l=3u ng=1
+Xentry_eb EB PDI GND GND sg13_hv_nmos w=0.15u l=3u ng=1
+Xentry_vcas VCAS PDI GND GND sg13_hv_nmos w=0.15u l=3u ng=1
 Xhold_a A HARD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
 Xhold_middle MIDDLE HARD GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 .ends micromixer
 
-.subckt micromixer_bias VCC GND BASE VLO VCAS PD PDB PDL HARD LOOP_HOLD PRE_GATE
+.subckt micromixer_bias VCC GND BASE VLO VCAS PDB PDI VL HARD LOOP_HOLD PRE_GATE BOOSTB SINK_REFERENCE
 
 * CURRENT COPIES
 * One finger carries the reference current. OUT1 feeds the PTAT core through the precharge reference,
 * OUT2 the start-up's sense resistor, OUT3 IZ into the loop, OUT4 the VLO stack, OUT5 the loop hold's
-* pull-up and OUT6 the VLO boost.
-Xcopies PG PRE_GATE SENSE BASE VLO LOOP_HOLD BOOST_SOURCE VCC mirror_bias
-Xcopies_off PG PDB VCC VCC sg13_hv_pmos w=2u l=0.5u ng=1
+* pull-up, OUT6 the VLO boost and OUT7 the precharge sink's reference.
+Xcopies PG PRE_GATE SENSE BASE VLO LOOP_HOLD BOOST_SOURCE SINK_REFERENCE VCC mirror_bias
+* The off switch is 4 um wide so that the copies stop within a few nanoseconds of PD at slow_hot,
+* where a 1 um switch let IZ hold Q1's base up for 30 ns after PD rose.
+Xcopies_off PG COPIES_OFF VCC VCC sg13_hv_pmos w=4u l=1u ng=1
+
+* OFF LEVEL
+* A latch from VCC turns PDI and PDB into COPIES_OFF, at ground in power-down and at VCC while running.
+* PDB alone stops at VL, about 1 V under VCC, which left the off switch conducting and took about 4 %
+* off every copy.
+Xoff_down COPIES_OFF PDI GND GND sg13_hv_nmos w=1u l=0.5u ng=1
+Xon_down COPIES_ON PDB GND GND sg13_hv_nmos w=1u l=0.5u ng=1
+Xoff_up COPIES_OFF COPIES_ON VCC VCC sg13_hv_pmos w=0.5u l=1u ng=1
+Xon_up COPIES_ON COPIES_OFF VCC VCC sg13_hv_pmos w=0.5u l=1u ng=1
 
 * PTAT CORE
 * Equal currents in a one-unit and an eight-unit device give VT ln 8 across the eight-unit
@@ -80,8 +105,9 @@ Xptat_b PG QA GND GND device_ptat_b
 
 * PRECHARGE REFERENCE
 * The diode-connected NMOS lifts OUT1's drain one VGS over QA, so the precharge follower on node A,
-* with its body effect matched, stops about one VBE of ptat_a up.
-Xpre_reference PRE_GATE PRE_GATE QA GND sg13_hv_nmos w=40u l=0.5u ng=1
+* with its body effect matched, stops about one VBE of ptat_a up less the follower's larger VGS.
+Xpre_reference PRE_GATE PRE_GATE QA GND sg13_hv_nmos w=80u l=0.5u ng=1
+Xpre_gate_hold PRE_GATE PDI GND GND sg13_hv_nmos w=0.5u l=0.5u ng=1
 
 * START-UP
 * The sense inverter runs from PDB, so with PD high it holds the start-up device off and draws
@@ -89,76 +115,99 @@ Xpre_reference PRE_GATE PRE_GATE QA GND sg13_hv_nmos w=40u l=0.5u ng=1
 * its current and the sense resistor lifts SENSE over the inverter's threshold.
 Xsense1 SENSE SENSEM GND resistor_sense
 Xsense2 SENSEM GND GND resistor_sense
-Xstart_inverterp START SENSE PDB VCC sg13_hv_pmos w=0.15u l=2.4u ng=1
+Xstart_inverterp START SENSE PDB VL sg13_hv_pmos w=0.15u l=2.4u ng=1
 Xstart_invertern START SENSE GND GND sg13_hv_nmos w=1u l=0.5u ng=1
-Xstart PG START GND GND sg13_hv_nmos w=1u l=1u ng=1
-Xstart_hold START PDL GND GND sg13_hv_nmos w=0.5u l=0.5u ng=1
+Xstart PG START GND GND sg13_hv_nmos w=2u l=1u ng=1
+Xstart_hold START PDI GND GND sg13_hv_nmos w=0.5u l=0.5u ng=1
 
 * VLO STACK
-* Two diodes and the input of a three-to-four sense mirror stand where three diodes stood, so VLO
-* keeps its level within 30 mV. VCAS is the first tap, a diode under VLO, so it rises and falls with
-* VLO and QC2's collector junction cannot lift EA over the quad's bases.
+* Two diodes and the input of a seven-to-eight sense mirror stand where three diodes stood, so VLO
+* keeps its level. VCAS is the first tap, a diode under VLO, so it rises and falls with VLO and QC2's
+* collector junction cannot lift EA over the quad's bases.
 Xlo1 VLO VCAS GND device_stack
 Xlo2 VCAS LO2 GND device_stack
 Xlo_sense LO2 SENSE_OUT LO3 GND mirror_sense
 Xlo_offset LO3 GND GND resistor_lo_offset
 
 * LOOP HOLD
-* OUT5 lifts LOOP_HOLD until the sense mirror's four thirds of the stack current pass it, which they
-* do once the stack carries three quarters of OUT4, about 0.1 V under VLO's running level. Once the
-* loop runs, Q1's base holds LOOP_HOLD down, since QC2's and the quad's base currents take too much
-* of the stack current for the sense alone. The cascode keeps the sense mirror's collector a VGS
-* under VCAS.
+* OUT5 lifts LOOP_HOLD until the sense mirror's eight sevenths of the stack current pass it, which
+* they do once the stack carries seven eighths of OUT4. Once the loop runs, Q1's base holds
+* LOOP_HOLD down, since QC2's and the quad's base currents take too much of the stack current for
+* the sense alone. The cascode keeps the sense mirror's collector a VGS under VCAS, and the clamp
+* keeps LOOP_HOLD a threshold over PRE_GATE, well under VCC. A weak PMOS from VL starts lifting LOOP_HOLD
+* as PDI lets it go, since PG's fall otherwise couples it 0.14 V under ground through OUT5 before OUT5
+* conducts.
 Xhold_cascode LOOP_HOLD VCAS SENSE_OUT GND sg13_hv_nmos w=2u l=0.5u ng=1
 Xhold_running LOOP_HOLD BASE GND GND sg13_hv_nmos w=1u l=1u ng=1
-Xhold_pd VCC PD LOOP_HOLD GND sg13_hv_nmos w=1u l=0.5u ng=1
+Xhold_clamp GND PRE_GATE LOOP_HOLD VCC sg13_hv_pmos w=1u l=0.5u ng=1
+Xhold_pd LOOP_HOLD PDI GND GND sg13_hv_nmos w=0.5u l=0.5u ng=1
+Xhold_up LOOP_HOLD PDI VL VL sg13_hv_pmos w=0.15u l=4u ng=1
+Xsense_out_hold SENSE_OUT PDI GND GND sg13_hv_nmos w=0.5u l=0.5u ng=1
 
 * VLO BOOST
-* While the loop is held, OUT6 charges the LO bases' couplers through VLO. The NAND's strong PMOS
-* stops the boost as soon as LOOP_HOLD leaves VCC. The bases lag VLO by the boost current through
-* their bias resistors, so the boost runs in bursts at the trip level until the bases have caught
-* up. In power-down a PMOS ties OUT6's drain to VCC, where PG's rise would otherwise lift it over
-* the supply.
-Xboost_nandp1 BOOSTB LOOP_HOLD VCC VCC sg13_hv_pmos w=2u l=0.5u ng=1
-Xboost_nandp2 BOOSTB PDB VCC VCC sg13_hv_pmos w=0.5u l=0.5u ng=1
-Xboost_nandn1 BOOSTB LOOP_HOLD BOOST_MIDDLE GND sg13_hv_nmos w=0.5u l=1u ng=1
-Xboost_nandn2 BOOST_MIDDLE PDB GND GND sg13_hv_nmos w=1u l=0.5u ng=1
+* While the loop is held, OUT6 charges the LO bases' couplers through VLO. The inverter's strong PMOS
+* stops the boost as soon as LOOP_HOLD falls. The bases lag VLO by the boost current through their
+* bias resistors, so the boost runs in bursts at the trip level until the bases have caught up. In
+* power-down a PMOS ties OUT6's drain to VCC, where PG's rise would otherwise lift it over the supply.
+Xboost_inverterp BOOSTB LOOP_HOLD VCC VCC sg13_hv_pmos w=0.5u l=1u ng=1
+Xboost_invertern BOOSTB LOOP_HOLD GND GND sg13_hv_nmos w=4u l=0.5u ng=1
 Xboost VLO BOOSTB BOOST_SOURCE VCC sg13_hv_pmos w=4u l=0.5u ng=1
-Xboost_tie BOOST_SOURCE PDB VCC VCC sg13_hv_pmos w=0.5u l=0.5u ng=1
+Xboost_tie BOOST_SOURCE COPIES_OFF VCC VCC sg13_hv_pmos w=0.5u l=0.5u ng=1
 
 * POWER-DOWN HOLDS
 * The holds let go once the reference is up, so the start-up's swing on PG cannot pull the held nodes
 * under ground.
-Xhard_reference HARD SENSE GND GND sg13_hv_nmos w=1u l=1u ng=1
-Xhold_qa QA PDL GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+Xhard_reference HARD SENSE GND GND sg13_hv_nmos w=4u l=1u ng=1
+Xhold_qa QA PDI GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 Xhold_vcas VCAS HARD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
 Xhold_lo2 LO2 HARD GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 Xhold_vlo VLO HARD GND GND sg13_hv_nmos w=2u l=0.45u ng=1
 
 * ENTRY SINKS
-Xsink_vlo VLO PDL GND GND sg13_hv_nmos w=1u l=1u ng=1
+Xsink_vlo VLO PDI GND GND sg13_hv_nmos w=1u l=0.5u ng=1
 .ends micromixer_bias
 
-.subckt micromixer_sequence VCC GND PD PDB PDL HARD SINK_GATE A VLO VCAS
+.subckt micromixer_sequence VCC GND PD PDB PDI VL HARD A VLO VCAS LOOP_HOLD PRECHARGING PRECHARGE_DONE
 
-* PD INVERTER
-Xpd_inverterp PDB PD VCC VCC sg13_hv_pmos w=1u l=0.5u ng=1
-Xpd_invertern PDB PD GND GND sg13_hv_nmos w=0.5u l=0.5u ng=1
+* LOGIC RAIL
+* The control logic runs from VL, a diode under VCC, so that no switch gate or logic node reaches the
+* supply and a coupled edge cannot lift one over it. Three long diodes keep the rail's diode conducting
+* in power-down.
+Xrail VCC VCC VL GND sg13_hv_nmos w=10u l=0.5u ng=1
+Xrail_bleed1 VL VL BLEED1 GND sg13_hv_nmos w=0.15u l=20u ng=1
+Xrail_bleed2 BLEED1 BLEED1 BLEED2 GND sg13_hv_nmos w=0.15u l=20u ng=1
+Xrail_bleed3 BLEED2 BLEED2 GND GND sg13_hv_nmos w=0.15u l=20u ng=1
+Xrail_bypass VL GND GND coupler_bypass
 
-* ENTRY LEVEL
-* PDL follows PD one threshold down, so no switch gate sees the full supply.
-Xpdl_follower VCC PD PDL GND sg13_hv_nmos w=1u l=0.5u ng=1
-Xpdl_pulldown PDL PDB GND GND sg13_hv_nmos w=1u l=0.5u ng=1
+* PD INPUT
+* A resistor and a gate capacitor slow PD's edge to about 0.4 ns inside the block. With the pin's 100 ps
+* edge on the inverter's gates, their gate-drain capacitance pulled PDB 0.1 V under ground as PD fell,
+* and the copies' off switch then saw 3.40 V from gate to source.
+Xpd_resistor PD PD_GATE GND resistor_sense
+Xpd_capacitor GND PD_GATE GND GND sg13_hv_nmos w=2u l=2u ng=1
 
-* SINK GATE
-* Either follower holds the standing sinks' gate one threshold under VCC, awake or powered down.
-Xsink_gate_pd VCC PD SINK_GATE GND sg13_hv_nmos w=0.3u l=1u ng=1
-Xsink_gate_running VCC PDB SINK_GATE GND sg13_hv_nmos w=0.3u l=1u ng=1
+* PD INVERTERS
+* PD reaches these two gates through the resistor and nothing else. PDI is PD inside the block, at
+* the rail's level.
+Xpd_inverterp PDB PD_GATE VL VL sg13_hv_pmos w=1u l=0.5u ng=1
+Xpd_invertern PDB PD_GATE GND GND sg13_hv_nmos w=0.5u l=0.5u ng=1
+Xpdi_inverterp PDI PDB VL VL sg13_hv_pmos w=1u l=0.5u ng=1
+Xpdi_invertern PDI PDB GND GND sg13_hv_nmos w=0.5u l=0.5u ng=1
+
+* PRECHARGE WINDOW
+* The window follows LOOP_HOLD and closes as it falls through about 1.3 V, before the loop hold lets IZ
+* into Q1's base. Closed on BOOSTB, the window stayed open until Q1 had lifted node A at slow_hot.
+Xdone_inverterp PRECHARGE_DONE LOOP_HOLD VL VL sg13_hv_pmos w=1u l=0.5u ng=1
+Xdone_invertern PRECHARGE_DONE LOOP_HOLD GND GND sg13_hv_nmos w=0.5u l=1u ng=1
+Xprecharging_inverterp PRECHARGING PRECHARGE_DONE VL VL sg13_hv_pmos w=0.5u l=0.5u ng=1
+Xprecharging_invertern PRECHARGING PRECHARGE_DONE GND GND sg13_hv_nmos w=0.5u l=0.5u ng=1
 
 * HARD LEVEL
-* A weak follower lifts HARD once PD is high and node A, VLO and VCAS have all fallen under an NMOS
-* threshold.
-Xhard_follower VCC PD HARD GND sg13_hv_nmos w=0.3u l=20u ng=1
+* A weak PMOS lifts HARD whenever node A, VLO and VCAS are all under an NMOS threshold and the
+* reference is off, which holds in power-down and until the reference is up. At 20 um long HARD took
+* 60 ns to reach a threshold after an abort at tt, and at 4 um SENSE could not pull it down at
+* fast_cold.
+Xhard_pullup HARD GND VL VL sg13_hv_pmos w=0.15u l=8u ng=1
 Xhard_a HARD A GND GND sg13_hv_nmos w=2u l=1u ng=1
 Xhard_vlo HARD VLO GND GND sg13_hv_nmos w=2u l=1u ng=1
 Xhard_vcas HARD VCAS GND GND sg13_hv_nmos w=2u l=1u ng=1
@@ -262,39 +311,60 @@ XR1 PLUS MINUS SUB rppd w=2u l=15.205u
 XR1 PLUS MINUS SUB rppd w=2u l=2.285u
 .ends resistor_rppd
 
+* mirror_sink, written by pismo from the generator's parameters, not from the layout
+.subckt mirror_sink IN OUT S
+XDUMMY_1 S S S S sg13_lv_nmos w=2u l=2u ng=1
+XIN_1 IN IN S S sg13_lv_nmos w=2u l=2u ng=1
+XOUT_1 OUT IN S S sg13_lv_nmos w=2u l=2u ng=1
+XIN_2 IN IN S S sg13_lv_nmos w=2u l=2u ng=1
+XOUT_2 OUT IN S S sg13_lv_nmos w=2u l=2u ng=1
+XOUT_3 OUT IN S S sg13_lv_nmos w=2u l=2u ng=1
+XIN_3 IN IN S S sg13_lv_nmos w=2u l=2u ng=1
+XDUMMY_2 S S S S sg13_lv_nmos w=2u l=2u ng=1
+.ends mirror_sink
+
 * mirror_bias, written by pismo from the generator's parameters, not from the layout
-.subckt mirror_bias IN OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 S
+.subckt mirror_bias IN OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 S
 XDUMMY_1 S S S S sg13_hv_pmos w=10u l=1u ng=1
 XOUT3_1 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
 XOUT6_1 OUT6 IN S S sg13_hv_pmos w=10u l=1u ng=1
 XOUT3_2 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
-XOUT3_3 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
 XOUT6_2 OUT6 IN S S sg13_hv_pmos w=10u l=1u ng=1
-XOUT3_4 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
 XOUT4_1 OUT4 IN S S sg13_hv_pmos w=10u l=1u ng=1
-XOUT3_5 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
-XOUT5_1 OUT5 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_3 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
 XOUT6_3 OUT6 IN S S sg13_hv_pmos w=10u l=1u ng=1
-XOUT3_6 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
-XOUT3_7 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_4 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
 XOUT6_4 OUT6 IN S S sg13_hv_pmos w=10u l=1u ng=1
-XOUT3_8 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
-XOUT1_1 OUT1 IN S S sg13_hv_pmos w=10u l=1u ng=1
-XIN_1 IN IN S S sg13_hv_pmos w=10u l=1u ng=1
-XOUT2_1 OUT2 IN S S sg13_hv_pmos w=10u l=1u ng=1
-XOUT3_9 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT5_1 OUT5 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_5 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
 XOUT6_5 OUT6 IN S S sg13_hv_pmos w=10u l=1u ng=1
-XOUT3_10 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
-XOUT3_11 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_6 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
 XOUT6_6 OUT6 IN S S sg13_hv_pmos w=10u l=1u ng=1
-XOUT5_2 OUT5 IN S S sg13_hv_pmos w=10u l=1u ng=1
-XOUT3_12 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
-XOUT4_2 OUT4 IN S S sg13_hv_pmos w=10u l=1u ng=1
-XOUT3_13 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_7 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
 XOUT6_7 OUT6 IN S S sg13_hv_pmos w=10u l=1u ng=1
-XOUT3_14 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
-XOUT3_15 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_8 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
 XOUT6_8 OUT6 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT2_1 OUT2 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XIN_1 IN IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT1_1 OUT1 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT7_1 OUT7 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT6_9 OUT6 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_9 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT6_10 OUT6 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_10 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT6_11 OUT6 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_11 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT6_12 OUT6 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_12 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT5_2 OUT5 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT6_13 OUT6 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_13 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT6_14 OUT6 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_14 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT4_2 OUT4 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT6_15 OUT6 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT3_15 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
+XOUT6_16 OUT6 IN S S sg13_hv_pmos w=10u l=1u ng=1
 XOUT3_16 OUT3 IN S S sg13_hv_pmos w=10u l=1u ng=1
 XDUMMY_2 S S S S sg13_hv_pmos w=10u l=1u ng=1
 .ends mirror_bias
@@ -344,12 +414,20 @@ XIN_2 IN IN E_IN SUB npn13G2 Nx=1
 XOUT_3 OUT IN E_OUT SUB npn13G2 Nx=1
 XIN_3 IN IN E_IN SUB npn13G2 Nx=1
 XOUT_4 OUT IN E_OUT SUB npn13G2 Nx=1
+XIN_4 IN IN E_IN SUB npn13G2 Nx=1
+XOUT_5 OUT IN E_OUT SUB npn13G2 Nx=1
+XIN_5 IN IN E_IN SUB npn13G2 Nx=1
+XOUT_6 OUT IN E_OUT SUB npn13G2 Nx=1
+XIN_6 IN IN E_IN SUB npn13G2 Nx=1
+XOUT_7 OUT IN E_OUT SUB npn13G2 Nx=1
+XIN_7 IN IN E_IN SUB npn13G2 Nx=1
+XOUT_8 OUT IN E_OUT SUB npn13G2 Nx=1
 XDUMMY2 SUB SUB SUB SUB npn13G2 Nx=1
 XRIN1 E_IN E SUB rppd w=2u l=10.685u
-XROUT1 E_OUT E SUB rppd w=2u l=7.945u
+XROUT1 E_OUT E SUB rppd w=2u l=9.315u
 .ends mirror_sense
 
 * resistor_lo_offset, written by pismo from the generator's parameters, not from the layout
 .subckt resistor_lo_offset PLUS MINUS SUB
-XR1 PLUS MINUS SUB rppd w=2u l=5.21u
+XR1 PLUS MINUS SUB rppd w=2u l=7.87u
 .ends resistor_lo_offset

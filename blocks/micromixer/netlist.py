@@ -11,7 +11,7 @@ PARTS = ("top.spice", "bias.spice", "sequence.spice")
 OUTPUT = HERE / "micromixer.spice"
 
 # Kit devices that the block places directly.
-KIT_DEVICES = {"npn13G2", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
+KIT_DEVICES = {"npn13G2", "rppd", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 
 
 class NetlistError(RuntimeError):

@@ -215,7 +215,7 @@ def flatten(found, cell, nets, path, npn, mos, dummies, inside=()):
             mos.append(Mos(name, MOS_CLASSES[device.cell], *connected))
 
 
-def device_table(text, source="netlist"):
+def flattened(text, source):
     found = subcircuits(text, source)
     if TOP not in found:
         raise MeasureError(f"{source}: no subcircuit {TOP}")
@@ -223,6 +223,11 @@ def device_table(text, source="netlist"):
     mos = []
     dummies = []
     flatten(found, TOP, list(BENCH_NETS), BENCH_INSTANCE, raw, mos, dummies)
+    return raw, mos, dummies
+
+
+def device_table(text, source="netlist"):
+    raw, mos, dummies = flattened(text, source)
 
     # Devices with the same collector, base and emitter nets carry the same voltages, so one stands for all.
     groups = {}
@@ -260,6 +265,60 @@ def vectors(devices):
 def include(devices, source):
     return (f"* Written by benches/micromixer/scan.py from {source}. Run it again when the block changes.\n"
             f"set scan = ( {' '.join(vectors(devices))} )\n")
+
+
+# OPERATING POINT START
+
+def every_npn(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no netlist")
+    raw, _, dummies = flattened(twotone.read_text(path), str(path))
+    names = [name for name, _, _ in raw] + dummies
+    if not names:
+        raise MeasureError(f"{path}: {TOP} holds no npn13G2")
+    return names
+
+
+def off_include(names, source):
+    # Each npn13G2 starts the operating point with its junctions at 0 V rather than at the critical
+    # voltage. From the critical voltage the first Newton step of ngspice's VBIC with self-heating finds
+    # a thermal runaway in the Jacobian and returns NaN, which no later step of the operating point
+    # recovers from in this block.
+    lines = [f"* Written by benches/micromixer/scan.py from {source}. Run it again when the block changes.",
+             "* Include it in the control section before each analysis that starts from an operating point."]
+    lines += [f"alter @q.{name}.q{NPN}[off]=1" for name in names]
+    return "\n".join(lines) + "\n"
+
+
+def running_point(text, source):
+    voltages = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        name = name.strip()
+        try:
+            volts = float(value)
+        except ValueError:
+            volts = math.nan
+        if not equals or not name or " " in name or not math.isfinite(volts):
+            raise MeasureError(f"{source} line {number}: cannot read {line.strip()!r} as a node and its voltage")
+        voltages[name] = volts
+    return voltages
+
+
+def nodes_include(voltages, source):
+    # Every node of the block down to the kit cells' thermal nodes makes the guess, but not the
+    # devices' internal nodes. A guess of the block's own nets alone left two of eight tt samples and
+    # fast_hot without an operating point.
+    chosen = sorted(name for name in voltages if name.startswith(f"{BENCH_INSTANCE}.") and "#" not in name)
+    if not chosen:
+        raise MeasureError(f"{source}: no node of {BENCH_INSTANCE} to start from")
+    lines = [f"* Written by benches/micromixer/start.py from {source}. Run it again when the block changes.",
+             "* The running point at tt is the operating point's first guess at every corner and in power-down."]
+    lines += [f".nodeset v({name})={voltages[name]:.4g}" for name in chosen]
+    return "\n".join(lines) + "\n"
 
 
 # LO-PERIOD MEANS
@@ -318,11 +377,21 @@ def peak(name, values, device, times):
     return Figure(name, float(values[index]), device, float(times[index]))
 
 
+def recorded_current(table, name):
+    # ngspice writes a device current saved before a reset as one value repeated at every time point,
+    # so a current that never changes is refused rather than judged.
+    values = column(table, name)
+    if name is not None and len(values) > 2 and numpy.all(values == values[0]):
+        raise MeasureError(f"{name} holds {values[0]:.6g} A at all {len(values)} time points, so ngspice did not "
+                           f"record it; save it after the reset that precedes the run")
+    return values
+
+
 def vce_max(table, devices):
     times = table["time"]
     candidates = []
     for group in devices.npn:
-        current = period_means(times, column(table, group.current))
+        current = period_means(times, recorded_current(table, group.current))
         counted = current > CONDUCTING_AMPERES * group.representative_units
         if not counted.any():
             continue
@@ -358,25 +427,20 @@ def scan(table, devices):
     result = [vce_max(table, devices), veb_reverse_max(table, devices)]
     for kind in ("hv", "lv"):
         found = mos_max(table, devices, kind)
-        result.append(found if found is not None else kind)
+        if found is None:
+            raise MeasureError(f"the block holds no sg13_{kind} device, so {kind}_mos_max_v has no figure")
+        result.append(found)
     return result
 
 
 def worst(*scans):
-    result = []
-    for figures in zip(*scans):
-        known = [figure for figure in figures if isinstance(figure, Figure)]
-        result.append(greatest(known) if known else figures[0])
-    return result
+    return [greatest(figures) for figures in zip(*scans)]
 
 
 def printed(figures):
     lines = []
     for figure in figures:
-        if isinstance(figure, Figure):
-            lines.append(f"{figure.name} = {figure.value:.4f}")
-            if figure.device is not None:
-                lines.append(f"# {figure.name} at {figure.device}, t {figure.time * 1e9:.4f} ns")
-        else:
-            lines.append(f"# the block holds no sg13_{figure} device, so {figure}_mos_max_v is not printed")
+        lines.append(f"{figure.name} = {figure.value:.4f}")
+        if figure.device is not None:
+            lines.append(f"# {figure.name} at {figure.device}, t {figure.time * 1e9:.4f} ns")
     return lines

@@ -22,6 +22,10 @@ SETTLED_WINDOWS = 10
 END_VOLTS = 10e-3
 
 WAKE_COLUMNS = ["time", "v(ifp)", "v(ifn)", "v(rfpin)", "v(pd)"]
+PRECHARGE_COLUMNS = ["v(xdut.a)", "v(xdut.precharging)", "v(q3_on)"]
+
+# PRECHARGING swings over the logic rail, which stands at 1.9 V or more at every corner.
+PRECHARGING_VOLTS = 1.0
 SETTLED_COLUMNS = ["time", "v(ifp)", "v(ifn)", "v(rfpin)"]
 
 
@@ -235,6 +239,39 @@ def end_point(table, devices, rise):
     return (math.floor(times[index] / period + 1e-6) + 1) * period - rise
 
 
+# PRECHARGE MARGIN
+
+def precharge_window(table, fall):
+    times = table["time"]
+    precharging = twotone.signal(table, "v(xdut.precharging)")
+    after = times >= fall
+    peak = float(precharging[after].max()) if after.any() else -math.inf
+    if peak < PRECHARGING_VOLTS:
+        raise MeasureError(f"v(xdut.precharging) reaches {peak:.4g} V after the PD fall, under the "
+                           f"{PRECHARGING_VOLTS:g} V of a window that opened")
+    level = peak / 2
+    high = precharging > level
+    opens = numpy.flatnonzero(after[1:] & ~high[:-1] & high[1:])
+    if len(opens) == 0:
+        raise MeasureError("v(xdut.precharging) is high at the PD fall, so the window did not open on it")
+    closes = numpy.flatnonzero(high[:-1] & ~high[1:])
+    closes = closes[closes > opens[0]]
+    if len(closes) == 0:
+        raise MeasureError(f"the precharge window opens at {crossing(times, precharging, opens[0], level) * 1e9:.4f} ns "
+                           f"and does not close within the run")
+    return crossing(times, precharging, closes[0], level)
+
+
+def precharge_margin(table, fall):
+    require(table, PRECHARGE_COLUMNS, "wake")
+    close = precharge_window(table, fall)
+    times = table["time"]
+    judged = (times >= fall) & (times <= close)
+    margin = twotone.signal(table, "v(q3_on)") - twotone.signal(table, "v(xdut.a)")
+    index = numpy.flatnonzero(judged)[int(numpy.argmin(margin[judged]))]
+    return scan.Figure("precharge_margin_v", float(margin[index]), None, float(times[index]))
+
+
 # MEASUREMENTS
 
 def measure(wake, settled, devices):
@@ -245,9 +282,10 @@ def measure(wake, settled, devices):
     wake_seconds = wake_time(gains, reference)
     check_settled_end(gains, reference)
     end_seconds = end_point(wake, devices, rise)
+    margin = precharge_margin(wake, fall)
     return ([scan.Figure("t_wake_ns", wake_seconds * 1e9, None, fall + wake_seconds)]
             + scan.scan(wake, devices)
-            + [scan.Figure("t_end_ns", end_seconds * 1e9, None, rise + end_seconds)])
+            + [scan.Figure("t_end_ns", end_seconds * 1e9, None, rise + end_seconds), margin])
 
 
 def measure_abort(wake, devices):

@@ -2,12 +2,7 @@
 
 The micromixer's schematic is `blocks/micromixer/micromixer.spice`: the RF coupler, Q1, the Q3 and Q2 mirror, the cascode QC2, the loop QB1 and QB2 with Q1's base bypass, the quad with its LO couplers and bias resistors, the loads, the bias with its PTAT reference, start-up and VLO stack, and the wake-up and power-down sequence. `blocks/micromixer/README.md` lists each part, its cell and its size. The block holds no ideal element.
 
-We ran both RF benches on the schematic with signoff at every corner of `signoff/micromixer.toml` and over 8 mismatch samples at tt:
-
-    signoff sim signoff/micromixer.toml twotone --schematic
-    signoff sim signoff/micromixer.toml sparam --schematic
-
-The configuration sets reltol to 1e-6 for every run.
+Every figure below comes from one run of `signoff run signoff/micromixer.toml` on the schematic as committed here, at every corner of the configuration and over 8 mismatch samples at tt, unless a table names another run. The configuration sets reltol to 1e-6 for every run and puts no shunt on any node.
 
 ## Benches
 
@@ -17,25 +12,39 @@ The configuration sets reltol to 1e-6 for every run.
 | sparam | `benches/micromixer/sparam.sp` | AC at the RF pin from 50 ohm, LO pins at their bias behind 50 ohm, 21 points from 19.5 GHz to 20.5 GHz |
 | powerdown | `benches/micromixer/powerdown.sp` | PD and VCC at the supply with the LO running, mean current from VCC and PD |
 | startup | `benches/micromixer/startup.sp` | PD at 0 V while VCC ramps in 10 us and in 100 ns, gain against a settled run and the device scan, checked by `benches/micromixer/startup.py` |
-| wakeup | `benches/micromixer/wakeup.sp` | PD falls at 5 ns and rises at 75 ns with the LO and one tone running, wake-up time, device scan and end point by `benches/micromixer/wakeup.py` |
+| wakeup | `benches/micromixer/wakeup.sp` | PD falls at 5 ns and rises at 95 ns with the LO and one tone running, wake-up time, device scan, end point and the precharge margin against a copy of the Q3 and Q2 mirror, by `benches/micromixer/wakeup.py` |
 | wakeup_abort | `benches/micromixer/wakeup_abort.sp` | PD rises 15 ns after it fell, at tt and slow_cold, device scan and end point |
 
 The post script takes the IF differential signal, the RF pin, the supply current and one VCE column for each npn13G2 group but the PTAT core's eight-unit device from the deck's waveform file. That device sits near 2.1 V at 4 uA to 6 uA a unit, under the row's 10 uA rule, and the deck says so. `vce_max_v` counts every other device at every time of the window, conducting or not, which is stricter than the row's 10 uA rule. The IM3 products stand at least 20 dB above the floor of the empty bins or the script fails, with the generators at 19.0 GHz, 20.0 GHz and 20.1 GHz.
 
+## Operating point
+
+Every bench finds its operating point without node shunts. `signoff/micromixer.toml` sets only reltol to 1e-6, and `tests/test_no_ideal.py` fails on an rshunt option in the configuration or in a bench deck.
+
+The kit's npn13G2 is a VBIC model with self-heating. In ngspice 45 its first Newton step from the usual start, where every junction sits at its critical voltage, returns NaN in the thermal node, and ngspice's junction limiting clears only the first NaN. gmin stepping and source stepping then fail too, which was the failure at slow_hot and in mismatch sample 7 that the 1 Tohm shunts did not mend. No option that we tried changed that, and turning self-heating off would change the devices.
+
+Each bench therefore starts its operating point in two steps.
+
+- `benches/micromixer/start_nodes.inc` gives every node of the block, down to the kit cells' thermal nodes, the value of the running point at tt. `benches/micromixer/start.py` writes it from the sparam bench's `running_point.txt`, and it must be written again when the block changes.
+- `benches/micromixer/start_off.inc` marks every npn13G2 of the block off for the first iterations, and the wakeup bench's Q3 copy gets the same from `benches/micromixer/copy_off.inc`.
+
+A guess of the block's own nets alone (39 nodes) left two of the eight tt samples of twotone and the wakeup run at fast_hot without an operating point. With the full guess every operating point of the final run converged, at every corner and in every sample. The wakeup bench runs its settled run before the wake run, since the settled run's operating point with PD low failed at fast_hot and slow_hot when it followed the wake run and a reset. The startup bench starts its ramps from an operating point with VCC at 0 V rather than with uic, whose first time point failed at fast_cold.
+
 ## Results
 
-The wake-up issue's sequence changed the bias (the VLO stack's sense mirror, VCAS from the stack's tap, one more copy), so we ran twotone again with `signoff sim signoff/micromixer.toml twotone --schematic`. The table gives those runs.
+The mode-change issue changed the bias again (the 7:8 sense mirror, sixteen boost fingers, the precharge sink, the off level of the copies), so twotone and sparam ran again in the same run as every other bench.
 
 | figure | tt | slow_hot | fast_cold | fast_hot | slow_cold | 8 samples at tt | limit | least margin |
 |---|---|---|---|---|---|---|---|---|
-| icc_ma (mA) | 3.829 | not converged | 3.263 | 5.766 | 2.643 | 3.602 to 3.978 in 7 | ≤ 6 | 0.23 mA at fast_hot |
-| gain_db (dB) | 9.24 | not converged | 9.55 | 9.53 | 8.69 | 8.99 to 9.33 in 7 | ≥ 6 | 2.69 dB at slow_cold |
-| iip3_dbm (dBm) | 4.54 | not converged | 2.88 | 9.58 | -1.65 | | ≥ -2 | 0.35 dB at slow_cold |
-| vce_max_v (V) | 1.123 | not converged | 1.151 | 1.026 | 1.060 | | ≤ 1.6, stretch ≤ 1.4 | 0.45 V at fast_cold |
-| lo_if_db (dB), stretch | 42.03 | not converged | 40.69 | 41.91 | 43.61 | | ≥ 40 over 8 samples | |
-| floor_margin_db (dB) | 39.2 | not converged | 34.7 | 35.7 | 42.7 | | ≥ 20 | 14.7 dB at fast_cold |
+| icc_ma (mA) | 3.861 | 4.541 | 3.289 | 5.812 | 2.664 | 3.489 to 4.252 | ≤ 6 | 0.19 mA at fast_hot |
+| gain_db (dB) | 9.24 | 8.66 | 9.56 | 9.53 | 8.69 | 8.90 to 9.41 | ≥ 6 | 2.66 dB at slow_hot |
+| iip3_dbm (dBm) | 4.60 | 5.91 | 2.90 | 9.81 | -1.66 | | ≥ -2 | 0.35 dB at slow_cold |
+| vce_max_v (V) | 1.114 | 0.891 | 1.145 | 1.009 | 1.060 | | ≤ 1.6, stretch ≤ 1.4 | 0.46 V at fast_cold |
+| lo_if_db (dB), stretch | 42.32 | 48.06 | 41.04 | 42.12 | 43.95 | 37.17 to 50.75 | ≥ 40 over 8 samples | missed in samples 4 and 6 |
+| floor_margin_db (dB) | 39.0 | 42.4 | 34.7 | 35.5 | 42.7 | | ≥ 20 | 14.7 dB at fast_cold |
+| s11_db (dB), sparam | -14.86 | -14.05 | -15.10 | -14.72 | -14.37 | | ≤ -10 | 4.05 dB at slow_hot |
 
-At slow_hot and in mismatch sample 7 the operating point with PD low does not converge with reltol 1e-6, in twotone and sparam alike, while it does with reltol 1e-4 in a direct ngspice run of the same deck. The levels that the sequence adds hang on followers and latch through Q1's base, and `signoff/micromixer.toml` already puts a 1 Tohm shunt on every node for them. These items stay in `signoff/pending`. S11 is -14.40 dB at worst over the four corners that converge (`signoff run signoff/micromixer.toml`).
+Every operating point converged, slow_hot and sample 7 included, so the rows that had no figure there now have one. The first run of this issue's bias took about 4 % off every copy of the reference, which put IIP3 at -2.29 dBm at slow_cold. The copies' off switch had its gate on PDB, which stops at the logic rail about 1 V under VCC, so it conducted while the block ran. A latch from VCC now drives that gate to VCC, and IIP3 is back at -1.66 dBm.
 
 ### IIP3 at slow_cold
 
@@ -54,56 +63,84 @@ In direct ngspice runs at slow_cold, moving VLO or VCAS by the stack offsets cha
 
 ## Power-down and start-up
 
-`benches/micromixer/powerdown.sp` holds PD and VCC at the corner's supply with the LO running and takes the mean current from VCC and the PD pin over 190 LO periods, 10 ns after the LO starts. `benches/micromixer/startup.sp` holds PD at 0 V and ramps VCC from 0 V, once in 10 us and once in 100 ns, starts the LO and one RF tone 50 ns after the ramp, and compares the gain with a settled run from the operating point in the same deck. `benches/micromixer/startup.py` fails when either ramp's gain lies more than 0.2 dB from the settled gain or the IF stays under 5 mV.
-
-    signoff sim signoff/micromixer.toml powerdown --schematic
-    signoff sim signoff/micromixer.toml startup --schematic
+`benches/micromixer/powerdown.sp` holds PD and VCC at the corner's supply with the LO running and takes the mean current from VCC and the PD pin over 190 LO periods, 10 ns after the LO starts. `benches/micromixer/startup.sp` holds PD at 0 V and ramps VCC from 0 V, once in 10 us and once in 100 ns, starts the LO and one RF tone 50 ns after the ramp, and compares the gain with a settled run from the operating point in the same deck. `benches/micromixer/startup.py` fails when either ramp's gain lies more than 0.2 dB from the settled gain or the IF stays under 5 mV, and scans every device over both ramps.
 
 | figure | tt | slow_hot | fast_cold | fast_hot | slow_cold | limit |
 |---|---|---|---|---|---|---|
-| ipd_ua (uA) | 0.000199 | 0.00413 | 0.000375 | 0.0125 | 0.000140 | ≤ 1 |
-| gain_db after the 10 us ramp (dB) | 9.195 | 8.588 | 9.540 | 9.512 | not measured | ≥ 6 |
-| gain_fast_db after the 100 ns ramp (dB) | 9.193 | 8.585 | 9.539 | 9.512 | not measured | within 0.2 dB of settled |
-| gain_settled_db (dB) | 9.195 | 8.588 | 9.540 | 9.512 | | |
+| ipd_ua (uA) | 0.00311 | 0.00990 | 0.00167 | 0.0405 | 0.00014 | ≤ 1 |
+| gain_db after the 10 us ramp (dB) | 9.243 | 8.657 | 9.561 | 9.527 | 8.727 | ≥ 6 |
+| gain_fast_db after the 100 ns ramp (dB) | 9.223 | 8.559 | 9.554 | 9.510 | 8.654 | within 0.2 dB of settled |
+| vce_max_v over both ramps (V) | 1.604 | 1.541 | 1.450 | 1.541 | 1.407 | ≤ 1.6 |
+| veb_reverse_max_v over both ramps (V) | 0.397 | 0.139 | 0.595 | 0.168 | 0.617 | ≤ 1.0 |
+| lv_mos_max_v over both ramps (V) | 0.482 | 0.564 | 0.523 | 0.535 | 0.504 | ≤ 1.65 |
+| hv_mos_max_v over both ramps (V) | 3.303 | 3.003 | 3.303 | 3.303 | 3.003 | ≤ 3.3 |
 
-The table above is from the runs before the wake-up sequence. With it, `signoff run signoff/micromixer.toml` gave these.
+Both ramps converge at every corner now. The ramps start from an operating point at VCC of 0 V instead of uic, and the deck saves its vectors after each reset.
 
-| figure | tt | slow_hot | fast_cold | fast_hot | slow_cold | limit |
-|---|---|---|---|---|---|---|
-| ipd_ua (uA) | 0.00113 | 0.00481 | 0.00129 | 0.0123 | 0.00098 | ≤ 1 |
-| gain_db after the 10 us ramp (dB) | 9.239 | 8.651 | not converged | 9.526 | not converged | ≥ 6 |
-| vce_max_v over both ramps (V) | 1.713 | 1.856 | | 1.717 | | ≤ 1.6 |
-| veb_reverse_max_v over both ramps (V) | 0.469 | 0.145 | | 0.150 | | ≤ 1.0 |
-| hv_mos_max_v over both ramps (V) | 3.314 | 3.013 | | 3.312 | | ≤ 3.3 |
+The earlier start-up scan, which gave 1.71 V to 1.86 V VCE, judged a stale current. Its deck saved the device currents before the reset that precedes each ramp, and ngspice then wrote every device current as one value at all time points (50 uA for Q5, `xdut.xquad.xa_1`). So every npn13G2 counted as conducting over the whole ramp. The 1.86 V at slow_hot was Q5 at 68.2 ns into the 100 ns ramp, with VCC at 2.04 V and EA at 0.18 V, while the LO bases stood at 0.39 V and Q5 was off. It no longer reads 1.86 V because the deck saves after each reset and `pismo/measure/scan.py` refuses a current that holds one value at every point. The largest VCE over the ramps is now Q1's as the loop starts at the end of the fast ramp, 1.604 V at tt, 4 mV over the row. The thick-oxide figure of 3.303 V at the 3.3 V corners is the copies' off latch (`xoff_down`) as VCC reaches its end value at the end of the slow ramp.
 
-The startup runs at fast_cold and slow_cold stop with ngspice's step collapsing during the ramps. While VCC ramps, an npn13G2 reaches 1.71 V to 1.86 V VCE at more than 10 uA a unit, so the start-up scan misses the VCE row that the wake-up from PD meets at tt and slow_cold.
-
-The block sleeps at 12.5 nA at worst, since with PD high the copies' gate sits at VCC and the thick-oxide switches hold every bias node at ground. A DC operating point at tt with PD high and no LO gives 0.2018 nA against the bench's 0.1989 nA.
+The block sleeps at 40 nA at worst, at fast_hot. With PD high the copies' gate sits at VCC and the thick-oxide switches hold every bias node at ground.
 
 ## Wake-up and power-down entry
 
-`blocks/micromixer/README.md` gives the sequence, state by state. Every step starts on a level: SENSE releases the holds once the reference is up, the VLO stack's own current releases the loop, Q1's base then keeps it released, and on entry HARD closes the hard switches once node A, VLO and VCAS have fallen under an NMOS threshold.
+`blocks/micromixer/README.md` gives the sequence state by state and the holder of every node in each state. Every step starts on a level. SENSE releases the holds once the reference is up, the VLO stack's own current releases the loop at seven eighths of its copy, Q1's base then keeps it released, and on entry HARD closes the hard switches once node A, VLO and VCAS have fallen under an NMOS threshold.
 
-`benches/micromixer/wakeup.sp` starts from the DC power-down point with the LO and one RF tone at -25 dBm running, drops PD at 5 ns with 100 ps edges, raises it again at 75 ns and runs to 170 ns. A second run in the same deck starts from the operating point with PD low and gives the settled gain. `benches/micromixer/wakeup.py` takes the gain in 1 ns windows from the PD fall, ends the wake-up time with the last window outside 1 dB of the settled gain, and fails when any of the last ten windows before PD rises is more than 0.2 dB off it. It then scans every device over the whole run with the device table that `pismo/measure/scan.py` reads from the schematic: VCE where an npn13G2's collector current, averaged over its LO period, passes 10 uA a unit, reverse VEB everywhere, and the largest VGS, VDS or VGD of each MOS class. The run must reach the end point, every npn13G2 base within 10 mV of its DC power-down value averaged over an LO period, and stay there. `benches/micromixer/wakeup_abort.sp` raises PD 15 ns after it fell, at tt and slow_cold, with the same scan. The startup bench now writes both ramps whole and prints the same scan.
+`benches/micromixer/wakeup.sp` first runs the settled run from the operating point with PD low, which gives the settled gain. It then starts from the DC power-down point with the LO and one RF tone at -25 dBm running, drops PD at 5 ns with 100 ps edges, raises it again at 95 ns and runs to 190 ns. `benches/micromixer/wakeup.py` takes the gain in 1 ns windows from the PD fall, ends the wake-up time with the last window outside 1 dB of the settled gain, and fails when any of the last ten windows before PD rises is more than 0.2 dB off it. It scans every device over the whole run: VCE where an npn13G2's collector current, averaged over its LO period, passes 10 uA a unit, reverse VEB everywhere, and the largest VGS, VDS or VGD of each MOS class. The run must reach the end point, every npn13G2 base within 10 mV of its DC power-down value averaged over an LO period. It also prints the precharge margin, the least of Q3's conduction level less node A while PRECHARGING is high. A copy of the Q3 and Q2 mirror fed 1 uA a unit gives that level at the corner's process and temperature. `benches/micromixer/wakeup_abort.sp` raises PD 15 ns after it fell, at tt and slow_cold, with the same scan.
 
-    signoff run signoff/micromixer.toml
+The whole `signoff run` on this schematic gave these.
 
 | figure | tt | slow_hot | fast_cold | fast_hot | slow_cold | limit |
 |---|---|---|---|---|---|---|
-| t_wake_ns (ns) | 28 | no end point | 24 | 24 | 40 | ≤ 50 |
-| vce_max_v (V) | 1.500 | | 2.144 | 1.610 | 1.315 | ≤ 1.6 |
-| veb_reverse_max_v (V) | 0.528 | | 0.669 | 0.255 | 0.692 | ≤ 1.0 |
-| hv_mos_max_v (V) | 3.462 | | 3.469 | 3.452 | 3.229 | ≤ 3.3 |
-| t_end_ns after PD rises (ns) | 57.6 | over 95 | 39.1 | 59.2 | 72.0 | the run's 95 ns |
-| abort: vce_max_v, veb_reverse_max_v, hv_mos_max_v (V) | 0.764, 0.486, 3.450 | | | | 0.837, 0.606, 3.159 | 1.6, 1.0, 3.3 |
+| t_wake_ns (ns) | 26 | 40 | 21 | 24 | 41 | ≤ 50 |
+| vce_max_v (V) | 1.866 | 1.726 | 1.850 | 1.938 | 1.612 | ≤ 1.6 |
+| device and time of vce_max_v | Q1, 29.0 ns | Q1, 41.1 ns | Q1, 24.9 ns | Q6, 101.1 ns | Q1, 43.2 ns | |
+| veb_reverse_max_v (V) | 0.553 | 0.377 | 0.667 | 0.373 | 0.663 | ≤ 1.0 |
+| lv_mos_max_v (V) | 0.507 | 0.560 | 0.490 | 0.519 | 0.543 | ≤ 1.65 |
+| hv_mos_max_v (V) | 3.852 | 3.499 | 3.849 | 3.770 | 3.577 | ≤ 3.3 |
+| precharge_margin_v (V) | 0.309 | 0.255 | 0.269 | 0.296 | 0.184 | ≥ 0.15 |
+| t_end_ns after PD rises (ns) | 43.4 | 74.7 | 29.5 | 43.2 | 53.8 | the run's 95 ns |
+| abort: vce_max_v, veb_reverse_max_v, hv_mos_max_v (V) | 0.762, 0.538, 3.853 | | | | 0.835, 0.249, 3.581 | 1.6, 1.0, 3.3 |
 
-At slow_hot the run ends at 170 ns with a quad base still 33 mV from its power-down value, so the measurement fails there and gives no figure. The entry is slowest where VLO's sink is weakest.
+Every thick-oxide maximum is `xoff_up`, the latch's PMOS on COPIES_OFF, as PD rises. The reverse VEB maximum is the VLO stack's lower diode during entry.
 
-The wake-up is hardest where the loop starts. At fast_cold the precharge follower lifts node A to about 0.79 V, where Q2 already copies 4 uA to 8 uA a unit. While the boost brings VLO up, QC2 passes that current to the quad's EA side at 11 uA to 14 uA a unit, and the quad then sees 2.14 V VCE (17.5 ns). At fast_hot the loop starts with VLO 0.13 V under its running level, and the quad reaches 1.61 V as Q1's current rises. Both misses stay in `signoff/pending`. A lower precharge level (a wider reference diode or a narrower follower) and a sense mirror nearer one to one are the next steps, and neither is run yet.
+### Attempts on the mode-change rows
 
-The hv_mos_voltage row misses by up to 0.17 V at the 3.3 V corners. The devices are thick-oxide switches and followers whose drain or gate sits on a node that the 100 ps PD edges or PG's swing couple a little over VCC or under ground while nothing holds it, such as LOOP_HOLD and the precharge follower's drain after PD rises. The slow corners, at 3.0 V, stay under 3.3 V. The block holds no sg13_lv device, so the wakeup bench prints no lv_mos_max_v and the lv_mos_voltage row stays unmeasured in `signoff/pending`.
+Each attempt below is a `signoff sim signoff/micromixer.toml wakeup --schematic` run at every corner, with wakeup_abort at tt and slow_cold where the table says so.
+
+| attempt | change | result |
+|---|---|---|
+| 1 | The level-ordered sequence: the VL logic rail, PD on the input inverter alone, the 7:8 sense mirror, the precharge sink (an sg13_lv mirror under an sg13_hv cascode), the follower's drain held at VCAS, the LOOP_HOLD clamp, an eight-finger boost | wake-up 39 ns, 33 ns, 55 ns and 34 ns at tt, fast_cold, slow_cold and fast_hot. VCE 2.15 V to 2.80 V on the quad during entry, since node A stayed near 0.78 V after PD rose and Q2 kept copying through QC2. 3.40 V to 3.47 V on the loop hold's copy, as PG's fall coupled LOOP_HOLD 0.14 V under ground. Precharge margin -0.17 V to 0.02 V. No end point at any corner, since HARD's 20 um pull-up took 60 ns to lift it. The settled run failed at slow_hot. |
+| 2 | HARD's pull-up 4 um long, HARD holding LOOP_HOLD, an entry sink on node A, a 1 um follower, a 3:3 sink, sixteen boost fingers | Holding LOOP_HOLD low let IZ lift Q1's base before VLO was up, and the quad reached 3.23 V at tt and 3.26 V at fast_cold. At slow_cold the wake-up took 47 ns. |
+| 3 | LOOP_HOLD lifted by a weak PMOS from VL instead, HARD's pull-up 8 um, SENSE's switch 4 um, the start-up device 2 um | wake-up 26 ns, 21 ns, 40 ns and 40 ns at tt, fast_cold, slow_cold and slow_hot, entry inside the VCE row. VCE 1.63 V to 1.89 V on Q1 as the loop starts. 3.38 V to 3.40 V on the copies' off switch as PD fell, with PDB pulled 0.1 V under ground. The window closed after Q1 had lifted node A at slow_hot (-0.13 V). No end point at slow_hot and fast_cold, since VCAS stayed up on the stack's diodes. |
+| 4 | PD through a resistor and a gate capacitor, the precharge window on LOOP_HOLD's level, an entry sink on VCAS | wake-up 22 ns to 41 ns at four corners. Precharge margin 0.18 V to 0.31 V. VCE 1.63 V to 1.97 V on Q1 as the loop starts. 3.36 V at the 3.3 V corners on the loop hold's copy as PD fell. At slow_hot the gain was still 0.26 dB from settled at 70 ns and creeping up, so PD now rises at 95 ns. |
+| 5 | PD rise at 95 ns, the settled run first, in a whole `signoff run` | All five corners converged. No end point at slow_hot, with a quad base 121 mV from its power-down value at 190 ns, since IZ held Q1's base up for 30 ns after PD rose. In the same run IIP3 fell to -2.29 dBm at slow_cold. The copies' off switch had its gate on PDB, which stops at VL about 1 V under VCC, so it conducted while the block ran and took about 4 % off every copy. |
+| 6 | The copies' off switch 4 um by 1 um with its gate from a latch from VCC, the VLO sink 0.5 um long, in a whole `signoff run` | IIP3 back at -1.66 dBm. Every corner reached its end point, 29 ns to 75 ns after PD rose. The latch's 1 um pull-down dropped COPIES_OFF so fast as PD rose that it coupled the floating COPIES_ON 0.55 V under ground, 3.85 V on `xoff_up`. |
+| 7 | The latch's pull-down on COPIES_OFF weakened to 0.3 um by 1 um | 3.39 V to 3.76 V on `xoff_up`, since PDB's own fall already coupled COPIES_ON 0.2 V under ground. The copies stopped later on entry, and the quad reached 1.86 V to 2.35 V while the bases fell. We went back to attempt 6, which the table above gives. |
+
+### What stays missed
+
+- npn_vce_wake misses at every corner, by 0.01 V at slow_cold to 0.34 V at fast_hot. At four corners it is Q1 as the loop starts. Before Q1 conducts, EB stands at the LO bases' peak less a VBE at the standing sinks' 1 uA a unit, 2.2 V to 2.3 V at tt, while node A stands at least 0.15 V under Q3's conduction, 0.36 V at tt. IZ charges Q1's base at about 0.5 V/ns, so Q1 passes 10 uA a unit before node A has risen, at 1.87 V VCE at tt. The margin row wants node A under 0.52 V at tt, and Q1 wants it over about 0.65 V, so the two rows pull node A apart while the LO runs. A sink on EA and EB during the window lowers them by only a VBE step of about 0.12 V at 100 uA a unit, and a slower release costs the wake-up time. Neither was run. At fast_hot the largest is the quad during entry, 1.94 V.
+- hv_mos_voltage misses by 0.20 V to 0.55 V and abort_hv_mos by 0.28 V to 0.55 V, all on the latch that drives the copies' off switch. At the 3.3 V corners every PMOS with its source at VCC and its gate at ground, and every device across the supply, stands at exactly 3.3 V in power-down, so any coupled millivolt fails the row. Attempts 3 to 7 moved the worst node from LOOP_HOLD to PDB and then to the latch. A low rail for PMOS gates, about 0.4 V over ground, would keep every such device under 3.3 V. It is not drawn.
+- start_up_vce misses by 4 mV (1.604 V at tt, Q1 as the loop starts at the end of the fast ramp), for the reason of the first item.
+- start_up_hv_mos misses by 3 mV (3.303 V at tt, fast_cold and fast_hot, the latch's pull-down as VCC reaches its end value).
 
 We kept no VLO wake level (`doc/studies/wake-level.md`).
+
+## Precharge and node A
+
+The precharge margin is the least over the window of Q3's conduction level less node A. Node A settles where the 1 um follower and the sink of about 30 uA balance, and the window closes as LOOP_HOLD falls through about 1.3 V, before the loop hold lets IZ into Q1's base.
+
+The sparam bench's port impedance gives node A's load at 20.0 GHz. Taking the 2 pF coupler's -j3.98 ohm off it leaves a resistance in parallel with a capacitance, the bottom plate on the pin side counted as if it sat on node A.
+
+| corner | port impedance (ohm) | node A | S11 (dB) | room under 62 fF |
+|---|---|---|---|---|
+| tt | 44.86 - j16.39 | 48.3 ohm, 45.6 fF | -14.86 | 16.4 fF |
+| slow_hot | 46.58 - j18.99 | 51.4 ohm, 49.9 fF | -14.05 | 12.1 fF |
+| fast_cold | 42.43 - j14.41 | 45.0 ohm, 43.5 fF | -15.10 | 18.5 fF |
+| fast_hot | 41.53 - j14.56 | 44.2 ohm, 45.8 fF | -14.72 | 16.2 fF |
+| slow_cold | 47.89 - j18.69 | 52.4 ohm, 46.7 fF | -14.37 | 15.3 fF |
+
+The follower, the cut, the holds, the entry sink and the precharge sink's cascode on node A are kit devices held off in the running state, so these figures include them. The wiring of the layout must stay within the last column.
 
 ## Second computations
 
@@ -118,30 +155,40 @@ The first five rows come from the runs with the ideal bias stand-in at Iq 1.5 mA
 | vce_max at tt | 1.053 V | the study's DC run at tt and 3.3 V, largest VCE at LO balance 1.055 V (the quad) | 2 mV |
 | reference current | 23.66 uA, 30.65 uA and 41.02 uA at -40 C, 27 C and 125 C, with the first sized PTAT resistor of 1.86 kohm | VT ln 8 over the same rppd body simulated alone, 22.64 uA, 28.91 uA and 37.66 uA | 4.5 %, 6.0 % and 8.9 % over the law (`tests/test_bias.py` holds 10 %) |
 
-The port impedance gives node A's load too. Taking the coupler's -j3.98 ohm off the AC figure leaves 40.7 ohm in parallel with 45 fF, the bottom plate on the pin side counted as if it sat on node A. That is under the 75 fF of the plan, and `doc/studies/iip3/s11-window.md` keeps -11 dB for Rin from 35.75 ohm to 53.75 ohm even at 75 fF. So the schematic kept S11 at least 3.38 dB under its limit with the stand-in, and keeps it 4.40 dB under with the drawn bias and RE 75 ohm at the four corners that converge, more than the 1 dB that W5 asks. slow_hot gives no figure.
+The port impedance gives node A's load too. Taking the coupler's -j3.98 ohm off the AC figure leaves 40.7 ohm in parallel with 45 fF, the bottom plate on the pin side counted as if it sat on node A. That is under the 75 fF of the plan, and `doc/studies/iip3/s11-window.md` keeps -11 dB for Rin from 35.75 ohm to 53.75 ohm even at 75 fF. So the schematic kept S11 at least 3.38 dB under its limit with the stand-in. With the drawn bias it keeps it 4.05 dB under at every corner, more than the 1 dB that W5 asks, and the section Precharge and node A gives node A at each corner.
 
 ## Run time
 
-One twotone run at tt, with the stand-in bias and Iq of 1.3 mA, took 51 s on one thread for 60,000 steps of 0.25 ps (ngspice 45, run directly on the deck). `signoff sim` ran the 13 twotone runs of the table in about 2 minutes on 8 cores. The startup bench is the slowest. One corner took 549 s on one thread at tt, of which the 100 ns ramp took 423 s, so the five corners take about 10 minutes on 8 cores and about 25 minutes on 2.
+Each ngspice run uses one thread. In the whole `signoff run` on this schematic, with eight runs at a time on eight cores, a run at tt took these times from its command to its log's end.
+
+| bench | run at tt | runs in the configuration |
+|---|---|---|
+| wakeup | 1167 s | 5 |
+| wakeup_abort | 440 s | 2 |
+| startup | 299 s | 5 |
+| twotone | 221 s | 13, and 13 more for the fault |
+| powerdown | 159 s | 5 |
+| sparam | under 1 s | 13 |
+
+The whole run took 30 min 7 s on eight cores. The wakeup bench is now the longest. Its 190 ns at steps near 1 ps hold the wake-up, the 20 ns that the gain's slow tail needs at slow_hot before PD rises, and an entry of up to 75 ns. The startup bench is shorter than before, since its ramps no longer collapse the step.
 
 ## The fault translinear_half_area
 
-`tests/faults/translinear_half_area.patch` halves the signal side of the loop in the schematic, Q1 and Q3 from six units to three with their resistors unchanged, as the IIP3 study chose. In a patched copy with the drawn bias, `signoff sim signoff/micromixer.toml twotone --schematic` gave:
+`tests/faults/translinear_half_area.patch` halves the signal side of the loop in the schematic, Q1 and Q3 from six units to three with their resistors unchanged, as the IIP3 study chose, and drops the off marks of the removed units from `benches/micromixer/start_off.inc`. The whole `signoff run` on this schematic ran the fault entry.
 
 | figure | design | fault | worst corner |
 |---|---|---|---|
-| gain_db | 8.60 dB | 8.16 dB | slow_cold |
-| iip3_dbm | -1.61 dBm | -1.79 dBm | slow_cold |
-| icc_ma | 5.77 mA | 5.41 mA | fast_hot |
-| lo_if_db over 8 samples at tt | 35.90 dB | 22.26 dB | tt |
+| gain_db | 8.69 dB | 8.26 dB | slow_cold |
+| iip3_dbm | -1.66 dBm | -1.79 dBm | slow_cold |
+| icc_ma | 5.81 mA | 5.45 mA | fast_hot |
 
-The gain falls by 0.36 dB at tt and stays 2.2 dB over its row at every corner, so conversion_gain does not catch the fault, as the study predicted. It halves the LO isolation, which only a stretch row measures. signoff cannot judge the entry yet in any case, since conversion_gain has no layout to be met on. The miss stays in `signoff/pending` and the design is unchanged.
+The gain falls by 0.36 dB at tt and stays 2.2 dB over its row at every corner, so conversion_gain does not catch the fault, as the study predicted. signoff cannot judge the entry yet in any case, since conversion_gain has no layout to be met on. The miss stays in `signoff/pending` and the design is unchanged.
 
 ## Not done
 
-- IIP3 at slow_cold keeps 0.35 dB, and the reference with a flatter temperature law is not drawn.
-- The operating point with PD low does not converge at slow_hot with reltol 1e-6, so twotone, sparam and the settled runs give nothing there.
-- npn_vce_wake misses at fast_cold (2.14 V) and fast_hot (1.61 V), hv_mos_voltage misses at every 3.3 V corner, and the start-up ramps put 1.71 V to 1.86 V on an npn13G2. The wakeup run at slow_hot does not reach its end point in 170 ns.
+- IIP3 at slow_cold keeps 0.35 dB and the supply at fast_hot 0.19 mA, and the reference with a flatter temperature law is not drawn.
+- npn_vce_wake, hv_mos_voltage, abort_hv_mos, start_up_vce and start_up_hv_mos miss on the schematic, each after the attempts above.
+- The stretch row lo_if_isolation misses in mismatch samples 4 and 6 (37.17 dB and 38.29 dB against 40 dB).
 - The noise bench is not written.
 - ipd_ua is not compared with a sum of every device's current in the power-down operating point, only with that operating point's total.
 - No layout, so no extracted figure.

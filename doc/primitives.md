@@ -88,9 +88,11 @@ The micromixer's schematic places cells of its own sizes, which the catalogue ho
 | `device_ptat_a` | `npn_device(1, diode=True)` | 1 npn13G2 unit | p | [device_ptat_a](cells/device_ptat_a.png) |
 | `device_ptat_b` | `npn_device(8, degeneration=1790)` | 8 npn13G2 units over one rppd body of 2 um by 13.58 um | p | [device_ptat_b](cells/device_ptat_b.png) |
 | `device_stack` | `npn_device(1, degeneration=1416, diode=True)` | 1 npn13G2 unit over one rppd body of 2 um by 10.685 um | p | [device_stack](cells/device_stack.png) |
-| `resistor_lo_offset` | `resistor(708, width=2)` | one rppd | p | [resistor_lo_offset](cells/resistor_lo_offset.png) |
+| `resistor_lo_offset` | `resistor(1052, width=2)` | one rppd | p | [resistor_lo_offset](cells/resistor_lo_offset.png) |
 | `resistor_sense` | `resistor(18400, width=0.5)` | one rppd, w 0.5 um, l 35.96 um | p | [resistor_sense](cells/resistor_sense.png) |
-| `mirror_bias` | `mos_mirror(device="sg13_hv_pmos", input_fingers=1, output_fingers=[1, 1, 16, 2, 2], width=10.0, length=1.0)` | 1 + 22 fingers of 10 um by 1 um in one row, a dummy at each end | n | [mirror_bias](cells/mirror_bias.png) |
+| `mirror_bias` | `mos_mirror(device="sg13_hv_pmos", input_fingers=1, output_fingers=[1, 1, 16, 2, 2, 16, 1], width=10.0, length=1.0)` | 1 + 39 fingers of 10 um by 1 um in one row, a dummy at each end | n | [mirror_bias](cells/mirror_bias.png) |
+| `mirror_sense` | `hbt_mirror(7, 8, degeneration=1416)` | 7 + 8 npn13G2 units, 1.42 kohm a side | p | [mirror_sense](cells/mirror_sense.png) |
+| `mirror_sink` | `mos_mirror(device="sg13_lv_nmos", input_fingers=3, output_fingers=3, width=2.0, length=2.0)` | 3 + 3 sg13_lv_nmos fingers of 2 um by 2 um, a dummy at each end | p | [mirror_sink](cells/mirror_sink.png) |
 
 Three more cells hold sizes that once drew the MOS mirror off the kit's 5 nm grid, so that the kit's deck judges them on every run. The ring's box is rounded out to 10 nm, as in the other generators, and a gate an odd number of 5 nm steps long has its pad, contacts and Via1 centred on the grid point 2.5 nm to the left of its centre.
 
@@ -197,13 +199,14 @@ From `signoff run signoff/primitives.toml` as run by `make check`, with DRC, LVS
 | device_ptat_a | 360.2 | 21.5 |
 | device_ptat_b | 1916.6 | 77.9 |
 | device_stack | 620.9 | 26.4 |
-| resistor_lo_offset | 50.3 | 2.9 |
+| resistor_lo_offset | 63.0 | 3.7 |
 | resistor_sense | 136.0 | 6.2 |
-| mirror_bias | 1596.2 | 197.4 |
+| mirror_bias | 2073.6 | 269.0 |
 | mirror_mos_pmos7 | 2290.8 | 329.9 |
 | mirror_mos_narrow | 85.5 | 7.0 |
 | mirror_mos_odd_length | 103.9 | 8.9 |
-| mirror_sense | 1658.8 | 98.8 |
+| mirror_sense | 3073.7 | 180.2 |
+| mirror_sink | 235.5 | 22.2 |
 | resistor_load | 68.4 | 3.0 |
 | routed_pair_load | 7747.1 | 179.7 |
 

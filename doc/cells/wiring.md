@@ -32,14 +32,15 @@ Written by `python -m pismo.measure.wiring` from the extracted netlists of `sign
 | device_stack | C | 16.46 |
 | device_stack | E | 1.07 |
 | device_stack | SUB | 24.83 |
-| mirror_bias | IN | 85.25 |
-| mirror_bias | OUT1 | 25.07 |
-| mirror_bias | OUT2 | 25.14 |
-| mirror_bias | OUT3 | 53.56 |
-| mirror_bias | OUT4 | 26.90 |
-| mirror_bias | OUT5 | 27.08 |
-| mirror_bias | OUT6 | 32.60 |
-| mirror_bias | S | 114.58 |
+| mirror_bias | IN | 108.67 |
+| mirror_bias | OUT1 | 31.31 |
+| mirror_bias | OUT2 | 31.36 |
+| mirror_bias | OUT3 | 60.19 |
+| mirror_bias | OUT4 | 33.14 |
+| mirror_bias | OUT5 | 33.30 |
+| mirror_bias | OUT6 | 64.14 |
+| mirror_bias | OUT7 | 20.93 |
+| mirror_bias | S | 149.18 |
 | mirror_hbt | IN | 80.21 |
 | mirror_hbt | OUT | 38.85 |
 | mirror_hbt | E | 25.88 |
@@ -66,10 +67,13 @@ Written by `python -m pismo.measure.wiring` from the extracted netlists of `sign
 | mirror_q3q2 | OUT | 38.82 |
 | mirror_q3q2 | E | 4.28 |
 | mirror_q3q2 | SUB | 105.15 |
-| mirror_sense | IN | 50.27 |
-| mirror_sense | OUT | 25.09 |
-| mirror_sense | E | 2.16 |
-| mirror_sense | SUB | 71.33 |
+| mirror_sense | IN | 96.76 |
+| mirror_sense | OUT | 47.90 |
+| mirror_sense | E | 2.32 |
+| mirror_sense | SUB | 127.92 |
+| mirror_sink | IN | 18.98 |
+| mirror_sink | OUT | 7.58 |
+| mirror_sink | S | 17.77 |
 | npn_unit | C | 3.47 |
 | npn_unit | B | 2.98 |
 | npn_unit | E | 2.35 |
@@ -118,13 +122,23 @@ Written by `python -m pismo.measure.wiring` from the extracted netlists of `sign
 | resistor_lo_bias | SUB | 5.77 |
 | resistor_lo_offset | PLUS | 0.65 |
 | resistor_lo_offset | MINUS | 0.65 |
-| resistor_lo_offset | SUB | 2.72 |
+| resistor_lo_offset | SUB | 3.54 |
+| resistor_load | PLUS | 0.30 |
+| resistor_load | MINUS | 0.30 |
+| resistor_load | SUB | 2.99 |
 | resistor_rppd | PLUS | 0.66 |
 | resistor_rppd | MINUS | 0.66 |
 | resistor_rppd | SUB | 1.83 |
 | resistor_sense | PLUS | 0.30 |
 | resistor_sense | MINUS | 0.30 |
 | resistor_sense | SUB | 6.20 |
+| routed_pair_load | INP | 14.88 |
+| routed_pair_load | INN | 14.98 |
+| routed_pair_load | OUTP | 18.24 |
+| routed_pair_load | OUTN | 18.38 |
+| routed_pair_load | IREF | 80.62 |
+| routed_pair_load | VCC | 6.91 |
+| routed_pair_load | GND | 147.89 |
 
 | cell | ports | imbalance % |
 |---|---|---|
