@@ -9,7 +9,7 @@ SOURCES := $(shell find pismo -name __pycache__ -prune -o -type f -print)
 FLOORPLANS := $(wildcard blocks/*/floorplan.toml)
 INPUTS := $(SOURCES) $(shell find cells benches blocks signoff tests/faults -name __pycache__ -prune -o -type f -print)
 
-.PHONY: all build signoff test check rules wiring-agreement route-report routes pictures wiring pending clean
+.PHONY: all build signoff test check rules wiring-agreement route-report routes pictures wiring pending characterise ci-forms clean
 
 # A failed run leaves no report, so the next make runs it again.
 .DELETE_ON_ERROR:
@@ -76,6 +76,23 @@ pictures: build/built
 wiring: build/signoff/primitives/report.json
 	$(PYTHON) -m pismo.measure.wiring build/signoff/primitives/netlists/*.spice > doc/cells/wiring.md.new
 	mv doc/cells/wiring.md.new doc/cells/wiring.md
+
+# CHARACTERISATION
+# The micromixer's benches in their long form, outside CI. The run moves to build/characterise/, so
+# that make never takes its report for the CI form's.
+characterise: build/built
+	@echo "== signoff run signoff/micromixer.toml -D form=long"
+	signoff run signoff/micromixer.toml -D form=long
+	rm -rf build/characterise/micromixer
+	mkdir -p build/characterise
+	mv build/signoff/micromixer build/characterise/micromixer
+
+# Each figure of the CI form's last run beside the long form's.
+ci-forms:
+	python3 studies/ci-forms/compare.py build/signoff/micromixer/spec/values.csv \
+		build/characterise/micromixer/spec/values.csv --short-name "the CI form's run in build/signoff" \
+		--long-name "the long form's run in build/characterise" > doc/studies/ci-forms/figures.md.new
+	mv doc/studies/ci-forms/figures.md.new doc/studies/ci-forms/figures.md
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy
@@ -301,10 +302,13 @@ XCORE DIODE DIODE GND GND sg13_lv_nmos w=1u l=0.13u ng=1
 
 
 def simulate(deck, folder, stand_in, models="", npn=()):
-    # signoff adds the configuration's options, and the deck's step control rests on its reltol.
-    options = re.search(r'(?m)^options = "(.*)"$', CONFIGURATION.read_text())[1]
+    # signoff adds the configuration's options and the CI form, and the deck's step control rests on both.
+    settings = tomllib.loads(CONFIGURATION.read_text())
+    options = settings["spice"]["options"]
+    forms = "".join(f".include {ROOT / name.replace('$form', settings['vars']['form'])}\n"
+                    for name in settings["spice"]["include"])
     title, rest = deck.read_text().split("\n", 1)
-    (folder / deck.name).write_text(f"{title}\n.option {options}\n{models}{stand_in}\n{rest}")
+    (folder / deck.name).write_text(f"{title}\n.option {options}\n{forms}{models}{stand_in}\n{rest}")
 
     # The stand-in starts its operating point from no node guess and with its own devices off.
     benches = folder / "benches" / "micromixer"

@@ -23,7 +23,12 @@ Cifn ifn 0 100f
 
 .control
 .include $ROOT/benches/micromixer/start_off.inc
-tran 0.5p 20n 0 0.5p
+
+* POWER-DOWN POINT
+* The operating point runs alone first, at the configuration's reltol, before the form's transient.
+op
+option reltol=$&transient_reltol
+tran $&powerdown_step 20n 0 $&powerdown_step
 
 * CURRENT FROM VCC AND PD
 * ngspice counts a source's current from its plus node through the source, so both read negative.

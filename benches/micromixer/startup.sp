@@ -58,9 +58,14 @@ alterparam settle = $&settle
 
 * The ramps start from the operating point with VCC at 0 V, where every node of the block sits at
 * 0 V. Started with uic instead, the first time point failed at fast_cold. The 1 ns step limit lets the
-* ramp run in long steps, and the truncation error control takes the steps down to about 1 ps once the
-* tones start, so the written points are not uniform. Each run saves its vectors after its reset,
-* since a device current saved before the reset is written as one value at every time point.
+* slow ramp and the settled run take long steps, and the truncation error control takes the steps down
+* to about 1 ps once the tones start, so the written points are not uniform. Each run saves its
+* vectors after its reset, since a device current saved before the reset is written as one value at
+* every time point.
+
+* The fast ramp steps at most 3 ps, since with 1 ns its scan missed Q1's peak between time points.
+* Only the fast ramp takes the form's reltol. The slow ramp stopped on a time step too small at
+* slow_hot with the CI form's.
 
 * SLOW RAMP
 let ramp = 10u
@@ -80,7 +85,8 @@ reset
 save v(ifp) v(ifn) v(rfpin) v(pd) $scan
 let stop = ramp + settle + lead + window
 .include $ROOT/benches/micromixer/start_off.inc
-tran 1p $&stop 0 1n
+option reltol=$&transient_reltol
+tran 1p $&stop 0 3p
 wrdata startup_fast.txt v(ifp) v(ifn) v(rfpin) v(pd) $scan
 destroy all
 

@@ -30,7 +30,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 .include $ROOT/benches/micromixer/start_off.inc
-tran 0.25p 15n 0 0.25p
+tran $&twotone_step 15n 0 $&twotone_step
 
 * DEVICE VOLTAGES
 let vce_q1 = v(xdut.eb) - v(xdut.xq1.e_array)

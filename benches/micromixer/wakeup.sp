@@ -39,8 +39,8 @@ Iq3_on vcc q3_on 6u
 .nodeset v(q3_on)=0.7
 
 * STEP PACING
-* A 10.25 GHz sine into 1 pF, apart from the block, holds the time step near 1 ps while the block is
-* powered down and draws little charge from the tones.
+* A 10.25 GHz sine into 1 pF, apart from the block, holds the time step near 1 ps in the long form while
+* the block is powered down and draws little charge from the tones. The 3 ps step limit holds the CI form.
 Vpace pace 0 dc 0 sin(0 1 10.25g 0)
 Rpace pace paced 50
 Cpace paced 0 1p
@@ -59,7 +59,8 @@ reset
 save v(ifp) v(ifn) v(rfpin)
 .include $ROOT/benches/micromixer/start_off.inc
 .include $ROOT/benches/micromixer/copy_off.inc
-tran 1p 20n 0 1n
+option reltol=$&transient_reltol
+tran 1p 20n 0 3p
 wrdata wakeup_settled.txt v(ifp) v(ifn) v(rfpin)
 destroy all
 
@@ -71,7 +72,8 @@ save v(ifp) v(ifn) v(rfpin) v(pd) v(q3_on) $scan
 let stop = 190n
 .include $ROOT/benches/micromixer/start_off.inc
 .include $ROOT/benches/micromixer/copy_off.inc
-tran 1p $&stop 0 1n
+option reltol=$&transient_reltol
+tran 1p $&stop 0 3p
 wrdata wakeup.txt v(ifp) v(ifn) v(rfpin) v(pd) v(q3_on) $scan
 .endc
 

@@ -44,7 +44,8 @@ save v(ifp) v(ifn) v(rfpin) v(pd) $scan
 
 * The run starts from the DC power-down point and goes on after PD rises until every base is back.
 .include $ROOT/benches/micromixer/start_off.inc
-tran 1p 100n 0 1n
+option reltol=$&transient_reltol
+tran 1p 100n 0 3p
 wrdata wakeup.txt v(ifp) v(ifn) v(rfpin) v(pd) $scan
 .endc
 

@@ -282,9 +282,9 @@ def every_npn(path):
 
 def off_include(names, source):
     # Each npn13G2 starts the operating point with its junctions at 0 V rather than at the critical
-    # voltage. From the critical voltage the first Newton step of ngspice's VBIC with self-heating finds
-    # a thermal runaway in the Jacobian and returns NaN, which no later step of the operating point
-    # recovers from in this block.
+    # voltage. From the critical voltage the first Newton step of ngspice's VBIC with self-heating
+    # returns NaN in the thermal node, and no later step of the operating point recovers from it in this
+    # block.
     lines = [f"* Written by benches/micromixer/scan.py from {source}. Run it again when the block changes.",
              "* Include it in the control section before each analysis that starts from an operating point."]
     lines += [f"alter @q.{name}.q{NPN}[off]=1" for name in names]

@@ -2,13 +2,13 @@
 
 The micromixer's schematic is `blocks/micromixer/micromixer.spice`: the RF coupler, Q1, the Q3 and Q2 mirror, the cascode QC2, the loop QB1 and QB2 with Q1's base bypass, the quad with its LO couplers and bias resistors, the loads, the bias with its PTAT reference, start-up and VLO stack, and the wake-up and power-down sequence. `blocks/micromixer/README.md` lists each part, its cell and its size. The block holds no ideal element.
 
-Every figure below comes from one run of `signoff run signoff/micromixer.toml` on the schematic as committed here, at every corner of the configuration and over 8 mismatch samples at tt, unless a table names another run. The configuration sets reltol to 1e-6 for every run and puts no shunt on any node.
+Every figure below comes from one run of `signoff run signoff/micromixer.toml` on the schematic as committed here, at every corner of the configuration and over 8 mismatch samples at tt, unless a table names another run. The configuration sets reltol to 1e-6 and puts no shunt on any node. CI runs each bench in its CI form, and `make characterise` runs the long form, as `doc/studies/ci-forms.md` describes.
 
 ## Benches
 
 | bench | deck | what it does |
 |---|---|---|
-| twotone | `benches/micromixer/twotone.sp` | the plan's test conditions, 15 ns at 0.25 ps, written out for `benches/micromixer/twotone.py` |
+| twotone | `benches/micromixer/twotone.sp` | the plan's test conditions, 15 ns at the form's fixed step, written out for `benches/micromixer/twotone.py` |
 | sparam | `benches/micromixer/sparam.sp` | AC at the RF pin from 50 ohm, LO pins at their bias behind 50 ohm, 21 points from 19.5 GHz to 20.5 GHz |
 | powerdown | `benches/micromixer/powerdown.sp` | PD and VCC at the supply with the LO running, mean current from VCC and PD |
 | startup | `benches/micromixer/startup.sp` | PD at 0 V while VCC ramps in 10 us and in 100 ns, gain against a settled run and the device scan, checked by `benches/micromixer/startup.py` |
