@@ -9,6 +9,7 @@ On a fresh machine, from the project's root:
 ```
 make          # build every layout and netlist into build/ and sign off what exists
 make check    # everything CI runs: the tests, the build, every signoff run and the wiring agreement
+make characterise   # the micromixer's benches in their long form, outside CI, into build/characterise/
 ```
 
 `make` creates a Python environment in `.venv/` with the packages of `pyproject.toml`. Each sign-off run is a file target on its report, `build/signoff/NAME/report.json`, which make renews only when a file under `pismo/`, `cells/`, `benches/`, `blocks/`, `signoff/` or `tests/faults/` is newer. So `make check` right after `make` runs the tests, our own layout measurements and the wiring agreement, and no sign-off run again, while a fresh clone, as in CI, runs each once. A run that fails leaves no report, so the next make runs it again.
@@ -19,8 +20,10 @@ make check    # everything CI runs: the tests, the build, every signoff run and 
 | `make check` right after it | 0bd920c | six | 48 s |
 | `.ci/run` | 0bd920c | two (`taskset -c 0,1`) | 67 min 41 s |
 | `.ci/run` | eb53680 | two (`taskset -c 0,1`) | 73 min 5 s |
+| `.ci/run` | c2a526d | two (`taskset -c 0,1`) | 101 min 46 s |
+| `.ci/run` | a0c4249 | two (`taskset -c 0,1`) | 46 min 42 s |
 
-The two-core run is over the 60 minutes that CI may take. Nearly all of it is the micromixer's schematic benches and its fault entry, whose CI forms are still to be shortened. The whole of `signoff run signoff/primitives.toml`, the routed test block included, took 38 s on two cores after a build.
+CI may take 60 minutes on two cores. Since a0c4249 the micromixer's benches run in their CI form, and in that run `signoff run signoff/micromixer.toml` took 2411 s for its rows and 288 s for its fault entry. `doc/studies/ci-forms.md` compares the CI form with the long form, which `make characterise` runs outside CI. The whole of `signoff run signoff/primitives.toml`, the routed test block included, took 38 s on two cores after a build.
 
 ## Tools the project needs
 
@@ -43,7 +46,7 @@ Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off. `SIGNOF
 | `blocks/micromixer/` | the micromixer's hand-written top, bias and power sequence, the script that writes its schematic, and its description |
 | `blocks/routed_pair_load/` | the router's test block, its floorplan and its hand-written subcircuit |
 | `benches/` | ngspice decks of the primitives' rows and of the micromixer, with the twotone post script |
-| `studies/` | study decks and their Makefiles, the IIP3 study in `studies/iip3` with its report `doc/studies/iip3.md`, and the VLO wake-level study in `studies/wake-level` |
+| `studies/` | study decks and their Makefiles, the IIP3 study in `studies/iip3` with its report `doc/studies/iip3.md`, the VLO wake-level study in `studies/wake-level`, the comparison of the benches' two forms in `studies/ci-forms`, the list of nodes past the rails in `studies/excursions` and the crossings outside CI in `studies/crossings` |
 | `tests/` | pytest tests |
 | `doc/` | the cell datasheet, cell pictures, the design-review table `doc/design_review.rst`, the micromixer's figures `doc/micromixer.md`, the router `doc/router.md` with its route reports in `doc/routes/`, and study reports |
 

@@ -2,7 +2,7 @@
 
 The micromixer's schematic is `blocks/micromixer/micromixer.spice`: the RF coupler, Q1, the Q3 and Q2 mirror, the cascode QC2, the loop QB1 and QB2 with Q1's base bypass, the quad with its LO couplers and bias resistors, the loads, the bias with its PTAT reference, start-up and VLO stack, and the wake-up and power-down sequence. `blocks/micromixer/README.md` lists each part, its cell and its size. The block holds no ideal element.
 
-Every figure below comes from one run of `signoff run signoff/micromixer.toml` on the schematic as committed here, at every corner of the configuration and over 8 mismatch samples at tt, unless a table names another run. The configuration sets reltol to 1e-6 and puts no shunt on any node. CI runs each bench in its CI form, and `make characterise` runs the long form, as `doc/studies/ci-forms.md` describes.
+Every figure below comes from the `signoff run signoff/micromixer.toml` of the clean-clone `.ci/run` of a0c4249 on two cores, on the schematic as committed here and in the CI form, at every corner of the configuration and over 8 mismatch samples at tt, unless a table names another run. The configuration sets reltol to 1e-6 and puts no shunt on any node. CI runs each bench in its CI form, and `make characterise` runs the long form, as `doc/studies/ci-forms.md` describes.
 
 ## Benches
 
@@ -36,12 +36,12 @@ The mode-change issue changed the bias again (the 7:8 sense mirror, sixteen boos
 
 | figure | tt | slow_hot | fast_cold | fast_hot | slow_cold | 8 samples at tt | limit | least margin |
 |---|---|---|---|---|---|---|---|---|
-| icc_ma (mA) | 3.861 | 4.541 | 3.289 | 5.812 | 2.664 | 3.489 to 4.252 | ≤ 6 | 0.19 mA at fast_hot |
-| gain_db (dB) | 9.24 | 8.66 | 9.56 | 9.53 | 8.69 | 8.90 to 9.41 | ≥ 6 | 2.66 dB at slow_hot |
-| iip3_dbm (dBm) | 4.60 | 5.91 | 2.90 | 9.81 | -1.66 | | ≥ -2 | 0.35 dB at slow_cold |
-| vce_max_v (V) | 1.114 | 0.891 | 1.145 | 1.009 | 1.060 | | ≤ 1.6, stretch ≤ 1.4 | 0.46 V at fast_cold |
-| lo_if_db (dB), stretch | 42.32 | 48.06 | 41.04 | 42.12 | 43.95 | 37.17 to 50.75 | ≥ 40 over 8 samples | missed in samples 4 and 6 |
-| floor_margin_db (dB) | 39.0 | 42.4 | 34.7 | 35.5 | 42.7 | | ≥ 20 | 14.7 dB at fast_cold |
+| icc_ma (mA) | 3.861 | 4.541 | 3.289 | 5.814 | 2.664 | 3.489 to 4.252 | ≤ 6 | 0.19 mA at fast_hot |
+| gain_db (dB) | 9.24 | 8.66 | 9.56 | 9.53 | 8.69 | 8.91 to 9.41 | ≥ 6 | 2.66 dB at slow_hot |
+| iip3_dbm (dBm) | 4.61 | 5.96 | 2.90 | 9.89 | -1.65 | | ≥ -2 | 0.35 dB at slow_cold |
+| vce_max_v (V) | 1.110 | 0.890 | 1.142 | 1.005 | 1.059 | | ≤ 1.6, stretch ≤ 1.4 | 0.46 V at fast_cold |
+| lo_if_db (dB), stretch | 42.32 | 48.04 | 41.05 | 42.10 | 43.95 | 37.16 to 50.80 | ≥ 40 over 8 samples | missed in samples 4 and 6 |
+| floor_margin_db (dB) | 36.2 | 39.7 | 32.0 | 32.7 | 39.7 | | ≥ 20 | 12.0 dB at fast_cold |
 | s11_db (dB), sparam | -14.86 | -14.05 | -15.10 | -14.72 | -14.37 | | ≤ -10 | 4.05 dB at slow_hot |
 
 Every operating point converged, slow_hot and sample 7 included, so the rows that had no figure there now have one. The first run of this issue's bias took about 4 % off every copy of the reference, which put IIP3 at -2.29 dBm at slow_cold. The copies' off switch had its gate on PDB, which stops at the logic rail about 1 V under VCC, so it conducted while the block ran. A latch from VCC now drives that gate to VCC, and IIP3 is back at -1.66 dBm.
@@ -67,17 +67,17 @@ In direct ngspice runs at slow_cold, moving VLO or VCAS by the stack offsets cha
 
 | figure | tt | slow_hot | fast_cold | fast_hot | slow_cold | limit |
 |---|---|---|---|---|---|---|
-| ipd_ua (uA) | 0.00311 | 0.00990 | 0.00167 | 0.0405 | 0.00014 | ≤ 1 |
+| ipd_ua (uA) | 0.00311 | 0.00991 | 0.00168 | 0.0405 | 0.00015 | ≤ 1 |
 | gain_db after the 10 us ramp (dB) | 9.243 | 8.657 | 9.561 | 9.527 | 8.727 | ≥ 6 |
-| gain_fast_db after the 100 ns ramp (dB) | 9.223 | 8.559 | 9.554 | 9.510 | 8.654 | within 0.2 dB of settled |
-| vce_max_v over both ramps (V) | 1.604 | 1.541 | 1.450 | 1.541 | 1.407 | ≤ 1.6 |
+| gain_fast_db after the 100 ns ramp (dB) | 9.230 | 8.555 | 9.568 | 9.516 | 8.655 | within 0.2 dB of settled |
+| vce_max_v over both ramps (V) | 1.612 | 1.571 | 1.454 | 1.549 | 1.409 | ≤ 1.6 |
 | veb_reverse_max_v over both ramps (V) | 0.397 | 0.139 | 0.595 | 0.168 | 0.617 | ≤ 1.0 |
 | lv_mos_max_v over both ramps (V) | 0.482 | 0.564 | 0.523 | 0.535 | 0.504 | ≤ 1.65 |
 | hv_mos_max_v over both ramps (V) | 3.303 | 3.003 | 3.303 | 3.303 | 3.003 | ≤ 3.3 |
 
 Both ramps converge at every corner now. The ramps start from an operating point at VCC of 0 V instead of uic, and the deck saves its vectors after each reset.
 
-The earlier start-up scan, which gave 1.71 V to 1.86 V VCE, judged a stale current. Its deck saved the device currents before the reset that precedes each ramp, and ngspice then wrote every device current as one value at all time points (50 uA for Q5, `xdut.xquad.xa_1`). So every npn13G2 counted as conducting over the whole ramp. The 1.86 V at slow_hot was Q5 at 68.2 ns into the 100 ns ramp, with VCC at 2.04 V and EA at 0.18 V, while the LO bases stood at 0.39 V and Q5 was off. It no longer reads 1.86 V because the deck saves after each reset and `pismo/measure/scan.py` refuses a current that holds one value at every point. The largest VCE over the ramps is now Q1's as the loop starts at the end of the fast ramp, 1.604 V at tt, 4 mV over the row. The thick-oxide figure of 3.303 V at the 3.3 V corners is the copies' off latch (`xoff_down`) as VCC reaches its end value at the end of the slow ramp.
+The earlier start-up scan, which gave 1.71 V to 1.86 V VCE, judged a stale current. Its deck saved the device currents before the reset that precedes each ramp, and ngspice then wrote every device current as one value at all time points (50 uA for Q5, `xdut.xquad.xa_1`). So every npn13G2 counted as conducting over the whole ramp. The 1.86 V at slow_hot was Q5 at 68.2 ns into the 100 ns ramp, with VCC at 2.04 V and EA at 0.18 V, while the LO bases stood at 0.39 V and Q5 was off. It no longer reads 1.86 V because the deck saves after each reset and `pismo/measure/scan.py` refuses a current that holds one value at every point. The largest VCE over the ramps is now Q1's as the loop starts at the end of the fast ramp, 1.612 V at tt, 12 mV over the row. The fast ramp used to step up to 1 ns, which read that peak as 1.604 V between time points, and now steps at most 3 ps (`doc/studies/ci-forms.md`). The thick-oxide figure of 3.303 V at the 3.3 V corners is the copies' off latch's pull-down (`xoff_down`), with COPIES_OFF at VCC and PDI pulled about 3 mV under ground, about 1 ns after the tones start at the end of the slow ramp.
 
 The block sleeps at 40 nA at worst, at fast_hot. With PD high the copies' gate sits at VCC and the thick-oxide switches hold every bias node at ground.
 
@@ -92,12 +92,12 @@ The whole `signoff run` on this schematic gave these.
 | figure | tt | slow_hot | fast_cold | fast_hot | slow_cold | limit |
 |---|---|---|---|---|---|---|
 | t_wake_ns (ns) | 26 | 40 | 21 | 24 | 41 | ≤ 50 |
-| vce_max_v (V) | 1.866 | 1.726 | 1.850 | 1.938 | 1.612 | ≤ 1.6 |
+| vce_max_v (V) | 1.865 | 1.721 | 1.849 | 1.931 | 1.612 | ≤ 1.6 |
 | device and time of vce_max_v | Q1, 29.0 ns | Q1, 41.1 ns | Q1, 24.9 ns | Q6, 101.1 ns | Q1, 43.2 ns | |
-| veb_reverse_max_v (V) | 0.553 | 0.377 | 0.667 | 0.373 | 0.663 | ≤ 1.0 |
+| veb_reverse_max_v (V) | 0.554 | 0.378 | 0.668 | 0.374 | 0.665 | ≤ 1.0 |
 | lv_mos_max_v (V) | 0.507 | 0.560 | 0.490 | 0.519 | 0.543 | ≤ 1.65 |
 | hv_mos_max_v (V) | 3.852 | 3.499 | 3.849 | 3.770 | 3.577 | ≤ 3.3 |
-| precharge_margin_v (V) | 0.309 | 0.255 | 0.269 | 0.296 | 0.184 | ≥ 0.15 |
+| precharge_margin_v (V) | 0.309 | 0.259 | 0.269 | 0.296 | 0.185 | ≥ 0.15 |
 | t_end_ns after PD rises (ns) | 43.4 | 74.7 | 29.5 | 43.2 | 53.8 | the run's 95 ns |
 | abort: vce_max_v, veb_reverse_max_v, hv_mos_max_v (V) | 0.762, 0.538, 3.853 | | | | 0.835, 0.249, 3.581 | 1.6, 1.0, 3.3 |
 
@@ -116,13 +116,16 @@ Each attempt below is a `signoff sim signoff/micromixer.toml wakeup --schematic`
 | 5 | PD rise at 95 ns, the settled run first, in a whole `signoff run` | All five corners converged. No end point at slow_hot, with a quad base 121 mV from its power-down value at 190 ns, since IZ held Q1's base up for 30 ns after PD rose. In the same run IIP3 fell to -2.29 dBm at slow_cold. The copies' off switch had its gate on PDB, which stops at VL about 1 V under VCC, so it conducted while the block ran and took about 4 % off every copy. |
 | 6 | The copies' off switch 4 um by 1 um with its gate from a latch from VCC, the VLO sink 0.5 um long, in a whole `signoff run` | IIP3 back at -1.66 dBm. Every corner reached its end point, 29 ns to 75 ns after PD rose. The latch's 1 um pull-down dropped COPIES_OFF so fast as PD rose that it coupled the floating COPIES_ON 0.55 V under ground, 3.85 V on `xoff_up`. |
 | 7 | The latch's pull-down on COPIES_OFF weakened to 0.3 um by 1 um | 3.39 V to 3.76 V on `xoff_up`, since PDB's own fall already coupled COPIES_ON 0.2 V under ground. The copies stopped later on entry, and the quad reached 1.86 V to 2.35 V while the bases fell. We went back to attempt 6, which the table above gives. |
+| 8 | A second pull-down on COPIES_ON, 1 um by 0.5 um with its gate on COPIES_OFF, so that it holds COPIES_ON from PDB's fall until Xon_up takes it (`doc/studies/excursions.md`), and the boost tie 4 um wide instead of 0.5 um, in a whole `signoff run` | COPIES_ON no longer passed ground, and the thick-oxide maximum fell to 3.357 V at tt, 3.366 V at fast_cold, 3.353 V at fast_hot and 3.063 V at slow_cold, now on the copies' output fingers OUT1 and OUT5 during the wake-up. The abort gave 3.357 V at tt and 3.063 V at slow_cold. The operating point with PD high failed at slow_hot in the powerdown and wakeup benches, after gmin stepping, source stepping and the transient fallback. |
+| 9 | As 8, with the second pull-down 0.5 um by 1 um, in a whole `signoff run` | The powerdown bench at slow_hot converged only by the transient fallback, and the wakeup run's operating point with PD high still failed there. |
+| 10 | The second pull-down's gate on PDI through an inverter from VL whose 0.15 um by 4 um NMOS falls slowly, instead of on COPIES_OFF, so that the latch keeps its loop, in a whole `signoff run` | The thick-oxide maximum 3.356 V at tt, 3.366 V at fast_cold, 3.350 V at fast_hot, 3.046 V at slow_hot and 3.063 V at slow_cold, on OUT1 and OUT5, and 3.356 V and 3.063 V in the abort. The wakeup run converged at slow_hot only by the transient fallback, and the powerdown bench's operating point failed there. A powerdown run at slow_hot with the 4 um tie alone and the latch of attempt 6 converged. We went back to attempt 6. |
 
 ### What stays missed
 
-- npn_vce_wake misses at every corner, by 0.01 V at slow_cold to 0.34 V at fast_hot. At four corners it is Q1 as the loop starts. Before Q1 conducts, EB stands at the LO bases' peak less a VBE at the standing sinks' 1 uA a unit, 2.2 V to 2.3 V at tt, while node A stands at least 0.15 V under Q3's conduction, 0.36 V at tt. IZ charges Q1's base at about 0.5 V/ns, so Q1 passes 10 uA a unit before node A has risen, at 1.87 V VCE at tt. The margin row wants node A under 0.52 V at tt, and Q1 wants it over about 0.65 V, so the two rows pull node A apart while the LO runs. A sink on EA and EB during the window lowers them by only a VBE step of about 0.12 V at 100 uA a unit, and a slower release costs the wake-up time. Neither was run. At fast_hot the largest is the quad during entry, 1.94 V.
-- hv_mos_voltage misses by 0.20 V to 0.55 V and abort_hv_mos by 0.28 V to 0.55 V, all on the latch that drives the copies' off switch. At the 3.3 V corners every PMOS with its source at VCC and its gate at ground, and every device across the supply, stands at exactly 3.3 V in power-down, so any coupled millivolt fails the row. Attempts 3 to 7 moved the worst node from LOOP_HOLD to PDB and then to the latch. A low rail for PMOS gates, about 0.4 V over ground, would keep every such device under 3.3 V. It is not drawn.
-- start_up_vce misses by 4 mV (1.604 V at tt, Q1 as the loop starts at the end of the fast ramp), for the reason of the first item.
-- start_up_hv_mos misses by 3 mV (3.303 V at tt, fast_cold and fast_hot, the latch's pull-down as VCC reaches its end value).
+- npn_vce_wake misses at every corner, by 0.01 V at slow_cold to 0.33 V at fast_hot. At four corners it is Q1 as the loop starts. Before Q1 conducts, EB stands at the LO bases' peak less a VBE at the standing sinks' 1 uA a unit, 2.2 V to 2.3 V at tt, while node A stands at least 0.15 V under Q3's conduction, 0.36 V at tt. IZ charges Q1's base at about 0.5 V/ns, so Q1 passes 10 uA a unit before node A has risen, at 1.87 V VCE at tt. The margin row wants node A under 0.52 V at tt, and Q1 wants it over about 0.65 V, so the two rows pull node A apart while the LO runs. A sink on EA and EB during the window lowers them by only a VBE step of about 0.12 V at 100 uA a unit, and a slower release costs the wake-up time. Neither was run. At fast_hot the largest is the quad during entry, 1.93 V.
+- hv_mos_voltage misses by 0.20 V to 0.55 V and abort_hv_mos by 0.28 V to 0.55 V, all on the latch that drives the copies' off switch. Attempts 8 to 10 held COPIES_ON and left 3.35 V to 3.37 V at the 3.3 V corners on the copies' fingers, whose drains PG's fall couples under ground, and met the row at the 3.0 V corners. Each of them broke the operating point with PD high at slow_hot, which converges in attempt 6 only after source stepping, so the PD-high point sits at the edge of convergence. A guess for the latch's nodes at their power-down values, or none for them, did not mend it in powerdown runs at slow_hot with attempt 10. At the 3.3 V corners every PMOS with its source at VCC and its gate at ground, and every device across the supply, stands at exactly 3.3 V in power-down, so any coupled millivolt fails the row. Attempts 3 to 7 moved the worst node from LOOP_HOLD to PDB and then to the latch. A low rail for PMOS gates, about 0.4 V over ground, would keep every such device under 3.3 V. It is not drawn.
+- start_up_vce misses by 12 mV (1.612 V at tt, Q1 as the loop starts at the end of the fast ramp), for the reason of the first item.
+- start_up_hv_mos misses by 3 mV (3.303 V at tt, fast_cold and fast_hot, the latch's pull-down as the tones start after the slow ramp).
 
 We kept no VLO wake level (`doc/studies/wake-level.md`).
 
@@ -159,18 +162,18 @@ The port impedance gives node A's load too. Taking the coupler's -j3.98 ohm off 
 
 ## Run time
 
-Each ngspice run uses one thread. In the whole `signoff run` on this schematic, with eight runs at a time on eight cores, a run at tt took these times from its command to its log's end.
+Each ngspice run uses one thread. In the clean-clone `.ci/run` of a0c4249 on two cores (`taskset -c 0,1`), with two runs at a time and the CI form, a run at tt took these times from its command to its post script's log.
 
-| bench | run at tt | runs in the configuration |
-|---|---|---|
-| wakeup | 1167 s | 5 |
-| wakeup_abort | 440 s | 2 |
-| startup | 299 s | 5 |
-| twotone | 221 s | 13, and 13 more for the fault |
-| powerdown | 159 s | 5 |
-| sparam | under 1 s | 13 |
+| bench | run at tt | runs in the configuration | all runs |
+|---|---|---|---|
+| startup | 297 s | 5 | 1570 s |
+| wakeup | 256 s | 5 | 1358 s |
+| twotone | 100 s | 13, and 5 more for the fault | 1241 s, and 478 s for the fault |
+| wakeup_abort | 99 s | 2 | 197 s |
+| powerdown | 54 s | 5 | 304 s |
+| sparam | under 1 s | 5 | 4 s |
 
-The whole run took 30 min 7 s on eight cores. The wakeup bench is now the longest. Its 190 ns at steps near 1 ps hold the wake-up, the 20 ns that the gain's slow tail needs at slow_hot before PD rises, and an entry of up to 75 ns. The startup bench is shorter than before, since its ramps no longer collapse the step.
+The rows took 2411 s and the fault entry 288 s, and the whole `.ci/run` 46 min 42 s. In the long form a wakeup run at tt took 1039 s and a twotone run 184 s in the clean-clone CI run of c2a526d on six cores. `doc/studies/ci-forms.md` gives the forms and the trial runs that chose them.
 
 ## The fault translinear_half_area
 
@@ -179,8 +182,8 @@ The whole run took 30 min 7 s on eight cores. The wakeup bench is now the longes
 | figure | design | fault | worst corner |
 |---|---|---|---|
 | gain_db | 8.69 dB | 8.26 dB | slow_cold |
-| iip3_dbm | -1.66 dBm | -1.79 dBm | slow_cold |
-| icc_ma | 5.81 mA | 5.45 mA | fast_hot |
+| iip3_dbm | -1.65 dBm | -1.79 dBm | slow_cold |
+| icc_ma | 5.81 mA | 5.46 mA | fast_hot |
 
 The gain falls by 0.36 dB at tt and stays 2.2 dB over its row at every corner, so conversion_gain does not catch the fault, as the study predicted. signoff cannot judge the entry yet in any case, since conversion_gain has no layout to be met on. The miss stays in `signoff/pending` and the design is unchanged.
 
@@ -192,4 +195,4 @@ The gain falls by 0.36 dB at tt and stays 2.2 dB over its row at every corner, s
 - The noise bench is not written.
 - ipd_ua is not compared with a sum of every device's current in the power-down operating point, only with that operating point's total.
 - No layout, so no extracted figure.
-- The crossings outside CI were not run.
+- The crossings ran once on the schematic at c2a526d (`doc/studies/crossings.md`), not on an extracted block.

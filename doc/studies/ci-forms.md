@@ -44,3 +44,7 @@ What we took from them:
 - The slow ramp does not converge at reltol 1e-4 at slow_hot, so it keeps reltol 1e-6 in both forms.
 - Twotone's IIP3 moved 0.07 dB at 1 ps, a fifth of the 0.35 dB margin at slow_cold, and under 0.01 dB at 0.5 ps, which we took.
 - The powerdown bench runs its operating point first at the configuration's reltol, so CI keeps the power-down point at reltol 1e-6 at every corner.
+
+## Whole runs
+
+The clean-clone `.ci/run` of a0c4249 on two cores ran the CI form whole in 46 min 42 s (`README.md`). Its figures lie within 0.01 dB of the c2a526d run's on gain and IIP3 at slow_cold and within 1.5 mV on the wake-up scan. Two kinds moved more. IIP3 at the hot corners, far over its row, rose by up to 0.08 dB at fast_hot, and start_up_vce rose by 8 mV at tt and 30 mV at slow_hot, from the fast ramp's new step limit rather than from the form. `make characterise` has not yet run the long form whole.
