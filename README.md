@@ -22,6 +22,7 @@ make characterise   # the micromixer's benches in their long form, outside CI, i
 | `.ci/run` | eb53680 | two (`taskset -c 0,1`) | 73 min 5 s |
 | `.ci/run` | c2a526d | two (`taskset -c 0,1`) | 101 min 46 s |
 | `.ci/run` | a0c4249 | two (`taskset -c 0,1`) | 46 min 42 s |
+| `.ci/run` | 0e1d068 | two (`taskset -c 0,1`) | 42 min 53 s |
 
 CI may take 60 minutes on two cores. Since a0c4249 the micromixer's benches run in their CI form, and in that run `signoff run signoff/micromixer.toml` took 2411 s for its rows and 288 s for its fault entry. `doc/studies/ci-forms.md` compares the CI form with the long form, which `make characterise` runs outside CI. The whole of `signoff run signoff/primitives.toml`, the routed test block included, took 38 s on two cores after a build.
 

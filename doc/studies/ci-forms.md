@@ -47,4 +47,20 @@ What we took from them:
 
 ## Whole runs
 
-The clean-clone `.ci/run` of a0c4249 on two cores ran the CI form whole in 46 min 42 s (`README.md`). Its figures lie within 0.01 dB of the c2a526d run's on gain and IIP3 at slow_cold and within 1.5 mV on the wake-up scan. Two kinds moved more. IIP3 at the hot corners, far over its row, rose by up to 0.08 dB at fast_hot, and start_up_vce rose by 8 mV at tt and 30 mV at slow_hot, from the fast ramp's new step limit rather than from the form. `make characterise` has not yet run the long form whole.
+Both forms ran whole on the schematic of 0e1d068, whose decks and block equal those of a0c4249. The CI form is the `signoff run` in the clean-clone `.ci/run` of a0c4249 on two cores, 46 min 42 s in all (`README.md`). The long form is one `make characterise` on six cores (`taskset -c 2-7`), which took 1878 s and ended SIGNOFF OPEN with the same open items. `make ci-forms` writes `doc/studies/ci-forms/figures.md`, every figure of the two runs side by side.
+
+| figure | largest difference, CI form less long form | where |
+|---|---|---|
+| IIP3 | +0.082 dB | fast_hot, 9.9 dBm against a -2 dBm row |
+| IIP3 at the binding corner | +0.008 dB | slow_cold |
+| conversion gain | +0.003 dB | fast_cold and three samples |
+| supply current | +0.002 mA | fast_hot |
+| wake-up scan, VCE | -6.4 mV | fast_hot, npn_vce_wake |
+| twotone VCE | -3.7 mV | fast_cold, npn_vce |
+| precharge margin | +4.1 mV | slow_hot |
+| start-up scan | -0.4 mV | tt, start_up_vce |
+| wake-up time | 0 ns | every corner |
+
+The CI form reads a device's peak voltage up to 6.4 mV under the long form, since its steps sample an LO period more coarsely. No row stands that close to its limit in either form, except start_up_vce at tt, which misses by 12 mV in both. A row that comes within that distance of its limit is judged by `make characterise` before its pending row is removed.
+
+In the long form a wakeup run at tt took 914 s, a startup run 332 s and a twotone run 168 s, with six runs at a time.
