@@ -1,7 +1,7 @@
 ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))../..)
 CONFIG := studies/crossings/micromixer.toml
 BUILD := $(ROOT)/build/studies/crossings
-INPUTS := $(ROOT)/$(CONFIG) $(ROOT)/blocks/micromixer/micromixer.spice \
+INPUTS := $(ROOT)/$(CONFIG) $(ROOT)/signoff/micromixer.toml $(ROOT)/blocks/micromixer/micromixer.spice \
 	$(wildcard $(ROOT)/benches/micromixer/*) $(wildcard $(ROOT)/pismo/measure/*.py)
 CORNERS := $(shell sed -n 's/^name = "\(cross_[a-z0-9_]*\)"$$/\1/p' $(ROOT)/$(CONFIG))
 # Longest first, since make starts the benches in this order.
@@ -32,7 +32,7 @@ $(foreach bench,$(BENCHES),$(foreach pair,$(PAIRS),\
 # signoff sim exits 1 on a missed row as well as on a failed run. A missed row is a result of the
 # study, so its output is kept, while a run that measured nothing leaves only the .new file.
 $(BUILD)/%.txt: $(INPUTS) | $(BUILD)
-	cd $(ROOT) && { signoff sim $(CONFIG) $(subst .,,$(suffix $*)) --corner $(basename $*) --schematic \
+	cd $(ROOT) && { signoff sim $(CONFIG) $(subst .,,$(suffix $*)) --corner $(basename $*) --schematic -D form=long \
 		--samples 0 -j 1 --out $(BUILD)/$* > $@.new; status=$$?; } && \
 	! grep -q ', not measured' $@.new && \
 	{ test $$status -eq 0 || grep -q '^row [a-z0-9_]*, missed' $@.new; }

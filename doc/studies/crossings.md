@@ -16,9 +16,9 @@ The slow and cold crossing at 3.0 V is slow_cold itself, which CI runs. We chose
 
 ## How it was run
 
-`studies/crossings/micromixer.toml` includes the locked limits, copies the [library], [spice] and [[bench]] parts of `signoff/micromixer.toml` unchanged (reltol 1e-6, the start files that the decks include, the post scripts), and adds the four corners. signoff accepted it as it stands. The benches have had a CI form and a long form since these runs (`doc/studies/ci-forms.md`), and the study configuration now takes the long form. Its decks equal those of c2a526d but for the startup bench's fast ramp, which steps at most 3 ps, and the powerdown bench's operating point, which runs alone first. `make -C studies/crossings -j3 -k` runs one `signoff sim studies/crossings/micromixer.toml BENCH --corner CORNER --schematic --samples 0 -j 1` for each corner and bench, each into its own folder `build/studies/crossings/CORNER.BENCH/`, and keeps what it printed in `build/studies/crossings/CORNER.BENCH.txt`. Each ngspice run uses one thread. Three run at a time, and two runs of the same bench never overlap.
+For these runs the study configuration included the locked limits, copied the [library], [spice] and [[bench]] parts of `signoff/micromixer.toml` unchanged (reltol 1e-6, the start files that the decks include, the post scripts), and added the four corners. It now includes `signoff/micromixer.toml` itself and adds only its name and the four corners, and the Makefile passes `-D form=long`, since the benches have had a CI form and a long form since these runs (`doc/studies/ci-forms.md`). The long form's decks equal those of c2a526d but for the startup bench's fast ramp, which steps at most 3 ps, and the powerdown bench's operating point, which runs alone first. `make -C studies/crossings -j3 -k` runs one `signoff sim studies/crossings/micromixer.toml BENCH --corner CORNER --schematic -D form=long --samples 0 -j 1` for each corner and bench, each into its own folder `build/studies/crossings/CORNER.BENCH/`, and keeps what it printed in `build/studies/crossings/CORNER.BENCH.txt`. Each ngspice run uses one thread. Three run at a time, and two runs of the same bench never overlap.
 
-Every figure below comes from one such run of that Makefile at commit c2a526d, with `studies/crossings/` added and not committed, on ngspice-45 and signoff 1.6c. signoff judged the rows of the locked table. We held the rows that `signoff/micromixer.toml` adds (start_up_*, precharge_margin) by hand against the limits written there, since the study configuration does not repeat them.
+Every figure below comes from one such run of that Makefile at commit c2a526d, with `studies/crossings/` added and not committed, on ngspice-45 and signoff 1.6c. signoff judged the rows of the locked table. We held the rows that `signoff/micromixer.toml` adds (start_up_*, precharge_margin) by hand against the limits written there, since the study configuration of these runs did not include them. The configuration as committed includes them.
 
 Every operating point converged and every transient ran to its end at all four crossings. The block starts from the supply, wakes, settles to its gain and returns to its power-down point at each of them. Sixteen of the twenty logs hold ngspice's note that the temperature limiting received NaN, the first Newton step that `doc/micromixer.md` describes, and each of those runs recovered from it.
 
