@@ -124,7 +124,7 @@ Each attempt below is a `signoff sim signoff/micromixer.toml wakeup --schematic`
 
 - npn_vce_wake misses at every corner, by 0.01 V at slow_cold to 0.33 V at fast_hot. At four corners it is Q1 as the loop starts. Before Q1 conducts, EB stands at the LO bases' peak less a VBE at the standing sinks' 1 uA a unit, 2.2 V to 2.3 V at tt, while node A stands at least 0.15 V under Q3's conduction, 0.36 V at tt. IZ charges Q1's base at about 0.5 V/ns, so Q1 passes 10 uA a unit before node A has risen, at 1.87 V VCE at tt. The margin row wants node A under 0.52 V at tt, and Q1 wants it over about 0.65 V, so the two rows pull node A apart while the LO runs. A sink on EA and EB during the window lowers them by only a VBE step of about 0.12 V at 100 uA a unit, and a slower release costs the wake-up time. Neither was run. At fast_hot the largest is the quad during entry, 1.93 V.
 - hv_mos_voltage misses by 0.20 V to 0.55 V and abort_hv_mos by 0.28 V to 0.55 V, all on the latch that drives the copies' off switch. Attempts 8 to 10 held COPIES_ON and left 3.35 V to 3.37 V at the 3.3 V corners on the copies' fingers, whose drains PG's fall couples under ground, and met the row at the 3.0 V corners. Each of them broke the operating point with PD high at slow_hot, which converges in attempt 6 only after source stepping, so the PD-high point sits at the edge of convergence. A guess for the latch's nodes at their power-down values, or none for them, did not mend it in powerdown runs at slow_hot with attempt 10. At the 3.3 V corners every PMOS with its source at VCC and its gate at ground, and every device across the supply, stands at exactly 3.3 V in power-down, so any coupled millivolt fails the row. Attempts 3 to 7 moved the worst node from LOOP_HOLD to PDB and then to the latch. A low rail for PMOS gates, about 0.4 V over ground, would keep every such device under 3.3 V. It is not drawn.
-- start_up_vce misses by 12 mV (1.612 V at tt, Q1 as the loop starts at the end of the fast ramp), for the reason of the first item.
+- start_up_vce misses by 12 mV with the LO started after the ramp, as the startup bench starts it (1.612 V at tt, Q1 as the loop starts at the end of the fast ramp), for the reason of the first item. With the LO running through the ramp, Q1 starts as in npn_vce_wake and misses by more.
 - start_up_hv_mos misses by 3 mV (3.303 V at tt, fast_cold and fast_hot, the latch's pull-down as the tones start after the slow ramp).
 
 We kept no VLO wake level (`doc/studies/wake-level.md`).
@@ -143,7 +143,7 @@ The sparam bench's port impedance gives node A's load at 20.0 GHz. Taking the 2 
 | fast_hot | 41.53 - j14.56 | 44.2 ohm, 45.8 fF | -14.72 | 16.2 fF |
 | slow_cold | 47.89 - j18.69 | 52.4 ohm, 46.7 fF | -14.37 | 15.3 fF |
 
-The follower, the cut, the holds, the entry sink and the precharge sink's cascode on node A are kit devices held off in the running state, so these figures include them. The wiring of the layout must stay within the last column.
+The follower, the cut, the holds, the entry sink and the precharge sink's cascode on node A are kit devices held off in the running state, so these figures include them. The cells' own wiring already exceeds the room in the last column, since `mirror_q3q2`'s IN, which is node A, carries 80.16 fF (`doc/cells/wiring.md`), so S11 misses after extraction before any wiring between the cells.
 
 ## Second computations
 
@@ -158,7 +158,7 @@ The first five rows come from the runs with the ideal bias stand-in at Iq 1.5 mA
 | vce_max at tt | 1.053 V | the study's DC run at tt and 3.3 V, largest VCE at LO balance 1.055 V (the quad) | 2 mV |
 | reference current | 23.66 uA, 30.65 uA and 41.02 uA at -40 C, 27 C and 125 C, with the first sized PTAT resistor of 1.86 kohm | VT ln 8 over the same rppd body simulated alone, 22.64 uA, 28.91 uA and 37.66 uA | 4.5 %, 6.0 % and 8.9 % over the law (`tests/test_bias.py` holds 10 %) |
 
-The port impedance gives node A's load too. Taking the coupler's -j3.98 ohm off the AC figure leaves 40.7 ohm in parallel with 45 fF, the bottom plate on the pin side counted as if it sat on node A. That is under the 75 fF of the plan, and `doc/studies/iip3/s11-window.md` keeps -11 dB for Rin from 35.75 ohm to 53.75 ohm even at 75 fF. So the schematic kept S11 at least 3.38 dB under its limit with the stand-in. With the drawn bias it keeps it 4.05 dB under at every corner, more than the 1 dB that W5 asks, and the section Precharge and node A gives node A at each corner.
+The port impedance gives node A's load too. Taking the coupler's -j3.98 ohm off the AC figure leaves 40.7 ohm in parallel with 45 fF, the bottom plate on the pin side counted as if it sat on node A. That is under the 75 fF of the plan, and `doc/studies/iip3/s11-window.md` keeps -11 dB for Rin from 35.75 ohm to 53.75 ohm even at 75 fF. So the schematic kept S11 at least 3.38 dB under its limit with the stand-in. With the drawn bias and the schematic's cells it keeps it 4.05 dB under at every corner, more than the 1 dB that W5 asks, and the section Precharge and node A gives node A at each corner. With the cells' extracted netlists in their place S11 misses, since their own wiring on node A is more than its room.
 
 ## Run time
 
@@ -194,5 +194,5 @@ The gain falls by 0.36 dB at tt and stays 2.2 dB over its row at every corner, s
 - The stretch row lo_if_isolation misses in mismatch samples 4 and 6 (37.17 dB and 38.29 dB against 40 dB).
 - The noise bench is not written.
 - ipd_ua is not compared with a sum of every device's current in the power-down operating point, only with that operating point's total.
-- No layout, so no extracted figure.
+- No layout, so no extracted figure. S11 already misses with the cells' extracted netlists, before any wiring between the cells.
 - The crossings ran once on the schematic at c2a526d (`doc/studies/crossings.md`), not on an extracted block.
